@@ -1,0 +1,39 @@
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+PYTHON ?= python3
+export TMPDIR := /tmp
+
+.PHONY: all plate seq test spin clean
+
+all: plate seq
+
+plate: build/plate/hall_plate.osdi
+
+seq: build/seq/hall_seq.spice build/seq/hall_seq.vvp
+
+build/plate/hall_plate.osdi: bench/plate/hall_plate.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+build/seq/sg13g2_typ.lib: $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+	mkdir -p $(@D)
+	cp $< $@
+
+build/seq/hall_seq.json: rtl/hall_seq.sv scripts/seq_synth.ys build/seq/sg13g2_typ.lib
+	yosys -q -l build/seq/synth.log -s scripts/seq_synth.ys
+
+build/seq/hall_seq.spice: build/seq/hall_seq.json scripts/seq_netlist.py
+	$(PYTHON) scripts/seq_netlist.py $< $(KIT)/spice/sg13g2_stdcell.spice $@
+
+build/seq/hall_seq.vvp: rtl/hall_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+spin: all
+	signoff sim signoff/hall.toml spin --corner tt
+
+clean:
+	rm -rf build

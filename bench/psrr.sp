@@ -1,0 +1,54 @@
+psrr: supply rejection at 1 MHz in the reset state, by lock-in on a transient
+.param trim_code=16 plate_gain=1.0 supply_start=0 run=0
+.param ripple=10m sense=0.2m t_ripple=40u t_sense=70u
+.include ../cells/hall_frontend.spice
+.include frontend_tb.inc
+vb b 0 0
+.options method=gear reltol=1e-4
+
+* reset is held and the clock stopped, so the front end sits in phase 0 with a4 in
+* reset and a5 tracking. 10 mV of 1 MHz ripple rides on vdd from 40 to 70 us, then a
+* 0.4 mV differential 1 MHz signal is applied at the sense contacts. each response is
+* taken over ten whole periods by correlation with sine and cosine.
+.control
+save v(xfe.va) v(outref) v(out) v(xfe.inp) v(xfe.inn)
+tran 10n 90u 0 50n uic
+let w = 2*pi*1e6
+let s = sin(w*time)
+let c = cos(w*time)
+let va = v(xfe.va) - v(outref)
+let vo = v(out) - v(outref)
+let vs = v(xfe.inp) - v(xfe.inn)
+let vas = va*s
+let vac = va*c
+let vos = vo*s
+let voc = vo*c
+let vss = vs*s
+let vsc = vs*c
+meas tran ra_s integ vas from=55u to=65u
+meas tran ra_c integ vac from=55u to=65u
+meas tran ro_s integ vos from=55u to=65u
+meas tran ro_c integ voc from=55u to=65u
+meas tran ga_s integ vas from=78u to=88u
+meas tran ga_c integ vac from=78u to=88u
+meas tran gs_s integ vss from=78u to=88u
+meas tran gs_c integ vsc from=78u to=88u
+
+* amplitudes, 2/T times the correlation over T = 10 us
+let k = 2/10e-6
+let inamp_supply = k*sqrt(ra_s^2 + ra_c^2) / 10m
+let avg_supply = k*sqrt(ro_s^2 + ro_c^2) / 10m
+let gain = sqrt(ga_s^2 + ga_c^2) / sqrt(gs_s^2 + gs_c^2)
+
+* input-referred ripple per volt on vdd, both parts added
+let inamp_ref = inamp_supply / gain
+let avg_ref = avg_supply / 100
+let psrr_db = -db(inamp_ref + avg_ref)
+let psrr_inamp_db = -db(inamp_ref)
+let psrr_avg_db = -db(avg_ref)
+echo "gain_1mhz = $&gain"
+echo "psrr_inamp_db = $&psrr_inamp_db"
+echo "psrr_avg_db = $&psrr_avg_db"
+echo "psrr_db = $&psrr_db"
+.endc
+.end

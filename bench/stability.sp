@@ -1,0 +1,43 @@
+stability: loop gain of every amplifier with a tian probe
+.include ../cells/hall_ibias.spice
+.include ../cells/hall_biasbuf.spice
+.include ../cells/hall_refbuf.spice
+.include ../cells/hall_inamp_opamp.spice
+.include ../cells/hall_avg.spice
+.include stability/bias.inc
+.include stability/inamp.inc
+.include stability/avg.inc
+
+.param tian_v=1 tian_i=0
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+
+.control
+ac dec 20 10 1g
+alterparam tian_v = 0
+alterparam tian_i = 1
+reset
+ac dec 20 10 1g
+let pm_min = 360
+foreach loop a0 a0open a6 a6sink a1 a2 a3 a4rst a4xfer a4hold a5
+  let tv = -ac1.v(tx_$loop)/ac1.v(ty_$loop)
+  let ti = -ac2.i(vtian_$loop)/(ac2.i(vtian_$loop)+1)
+  let t = (tv*ti-1)/(tv+ti+2)
+  let mag = abs(t)
+  let ph = 180/pi*cph(t)
+  meas ac fc_$loop when mag=1 fall=1
+  meas ac phc_$loop find ph when mag=1 fall=1
+  let pm = 180 + phc_$loop
+  let pm = pm - 360*floor(pm/360)
+  let dc = db(mag[0])
+  let fcm = fc_$loop/1e6
+  echo "pm_$loop = $&pm"
+  echo "fc_mhz_$loop = $&fcm"
+  echo "t0_db_$loop = $&dc"
+  if pm < pm_min
+    let pm_min = pm
+  end
+end
+echo "pm_min_deg = $&pm_min"
+.endc
+.end

@@ -1,0 +1,201 @@
+.subckt hall_drv_inv a y vdd vss
+xmn y a vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmp y a vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+.ends hall_drv_inv
+
+.subckt hall_drv_nand2 a b y vdd vss
+xmn1 y a m vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmn2 m b vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmp1 y a vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xmp2 y b vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+.ends hall_drv_nand2
+
+.subckt hall_drv_nand3 a b c y vdd vss
+xmn1 y a m1 vss sg13_hv_nmos w=3u l=0.45u ng=1
+xmn2 m1 b m2 vss sg13_hv_nmos w=3u l=0.45u ng=1
+xmn3 m2 c vss vss sg13_hv_nmos w=3u l=0.45u ng=1
+xmp1 y a vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xmp2 y b vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xmp3 y c vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+.ends hall_drv_nand3
+
+.subckt hall_drv_nor2 a b y vdd vss
+xmn1 y a vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmn2 y b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmp1 y a m vdd sg13_hv_pmos w=4u l=0.45u ng=1
+xmp2 m b vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
+.ends hall_drv_nor2
+
+* vddd to vdd, true and complement out
+.subckt hall_drv_ls in out outb vdd vddd vss
+xin inb in vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xip inb in vddd vddd sg13_hv_pmos w=2u l=0.45u ng=1
+xpa a b vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1               ; weak, 1.08 v inputs win at ss_cold
+xpb b a vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1
+xna a in vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xnb b inb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xba a out vdd vss hall_drv_inv
+xbb b outb vdd vss hall_drv_inv
+.ends hall_drv_ls
+
+* slow rise, fast fall. the starved first stage discharges a mim node, so the delay
+* tracks across corners and pulses shorter than it are swallowed.
+.subckt hall_drv_dly e out vdd vss wup=2u lup=0.45u wdn=0.5u ldn=40u
+xmn n e vss vss sg13_hv_nmos w={wdn} l={ldn} ng=1
+xmp n e vdd vdd sg13_hv_pmos w={wup} l={lup} ng=1
+xcn n vss cap_cmim w=14u l=14u                               ; 300 ff
+xo n out vdd vss hall_drv_inv
+.ends hall_drv_dly
+
+
+.subckt hall_drv VDD VSS VDDD PH0 PH1 PH2 PH3 TRK XFER RINT SH BH1 BH2 BH3 BH4 BL1 BL2 BL3 BL4
++ SA SB LVA0 LVA1 LVA2 LVA3 LREF0 LREF1 LREF2 LREF3 RREF0 RREF1 RREF2 RREF3 RSN0 RSN1 RSN2 RSN3 AZ TH
+
+* power-on pulse, por high until the starved pmos has charged the mim node
+xpor1 pn VSS VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1
+xpor2 pn VSS cap_cmim w=20u l=20u                            ; 600 ff, about 1 us at tt
+xpor3 pn pa VDD VSS hall_drv_inv
+xpor4 pa pb VDD VSS hall_drv_inv
+xpor5 pb por VDD VSS hall_drv_inv
+
+* vddd present, latched low during por
+xvp1 va vb VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
+xvp2 vb va VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
+xvn1 va VDDD VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xvn2 vb por VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+xvb vb vok_b VDD VSS hall_drv_inv
+xrdy por vok_b r VDD VSS hall_drv_nor2
+xrdyb r rb VDD VSS hall_drv_inv
+
+* level shifters
+xls0 PH0 p0 p0b VDD VDDD VSS hall_drv_ls
+xls1 PH1 p1 p1b VDD VDDD VSS hall_drv_ls
+xls2 PH2 p2 p2b VDD VDDD VSS hall_drv_ls
+xls3 PH3 p3 p3b VDD VDDD VSS hall_drv_ls
+xls4 TRK tk tkb VDD VDDD VSS hall_drv_ls
+xls5 XFER xf xfb VDD VDDD VSS hall_drv_ls
+xls6 RINT rs rsb VDD VDDD VSS hall_drv_ls
+xls7 SH ts tsb VDD VDDD VSS hall_drv_ls
+
+* sampling enables, the va side opens about 20 ns after the summing side. trk is
+* combined with the delayed phase q, because trk falls as the next phase rises.
+xt0 tk q0 t0 VDD VSS hall_drv_nand2
+xt1 tk q1 t1 VDD VSS hall_drv_nand2
+xt2 tk q2 t2 VDD VSS hall_drv_nand2
+xt3 tk q3 t3 VDD VSS hall_drv_nand2
+xlva0g t0 rb elva0 VDD VSS hall_drv_nor2
+xlva1g t1 rb elva1 VDD VSS hall_drv_nor2
+xlva2g t2 rb elva2 VDD VSS hall_drv_nor2
+xlva3g t3 rb elva3 VDD VSS hall_drv_nor2
+xlva0 elva0 LVA0 VDD VSS hall_drv_dly wup=0.5u lup=2u
+xlva1 elva1 LVA1 VDD VSS hall_drv_dly wup=0.5u lup=2u
+xlva2 elva2 LVA2 VDD VSS hall_drv_dly wup=0.5u lup=2u
+xlva3 elva3 LVA3 VDD VSS hall_drv_dly wup=0.5u lup=2u
+
+* lref0 = ~(ph1 + trk ph0), lrefk = ~(trk phk)
+xlref0n r p1b t0 nlref0 VDD VSS hall_drv_nand3
+xlref1n r t1 nlref1 VDD VSS hall_drv_nand2
+xlref2n r t2 nlref2 VDD VSS hall_drv_nand2
+xlref3n r t3 nlref3 VDD VSS hall_drv_nand2
+xlref0i nlref0 elref0 VDD VSS hall_drv_inv
+xlref1i nlref1 elref1 VDD VSS hall_drv_inv
+xlref2i nlref2 elref2 VDD VSS hall_drv_inv
+xlref3i nlref3 elref3 VDD VSS hall_drv_inv
+xlref0 elref0 LREF0 VDD VSS hall_drv_dly
+xlref1 elref1 LREF1 VDD VSS hall_drv_dly
+xlref2 elref2 LREF2 VDD VSS hall_drv_dly
+xlref3 elref3 LREF3 VDD VSS hall_drv_dly
+
+* rref0 = rref2 = ~(ph1 + ph2), rref1 = ~ph2, rref3 = ph0, free of glitches at phase edges
+xo30a p1 p2 o30a VDD VSS hall_drv_nor2
+xo30b p1 p2 o30b VDD VSS hall_drv_nor2
+xrref0n r o30a nrref0 VDD VSS hall_drv_nand2
+xrref1n r p2b nrref1 VDD VSS hall_drv_nand2
+xrref2n r o30b nrref2 VDD VSS hall_drv_nand2
+xrref3n r p0 nrref3 VDD VSS hall_drv_nand2
+xrref0i nrref0 erref0 VDD VSS hall_drv_inv
+xrref1i nrref1 erref1 VDD VSS hall_drv_inv
+xrref2i nrref2 erref2 VDD VSS hall_drv_inv
+xrref3i nrref3 erref3 VDD VSS hall_drv_inv
+xrref0 erref0 RREF0 VDD VSS hall_drv_dly
+xrref1 erref1 RREF1 VDD VSS hall_drv_dly
+xrref2 erref2 RREF2 VDD VSS hall_drv_dly
+xrref3 erref3 RREF3 VDD VSS hall_drv_dly
+
+* rsn0 = rsn1 = xfer, rsn2 = ~(ph0 + ph3), rsn3 = ~ph0
+xo12 p0 p3 o12 VDD VSS hall_drv_nor2
+xrsn0n r xf nrsn0 VDD VSS hall_drv_nand2
+xrsn1n r xf nrsn1 VDD VSS hall_drv_nand2
+xrsn2n r o12 nrsn2 VDD VSS hall_drv_nand2
+xrsn3n r p0b nrsn3 VDD VSS hall_drv_nand2
+xrsn0i nrsn0 ersn0 VDD VSS hall_drv_inv
+xrsn1i nrsn1 ersn1 VDD VSS hall_drv_inv
+xrsn2i nrsn2 ersn2 VDD VSS hall_drv_inv
+xrsn3i nrsn3 ersn3 VDD VSS hall_drv_inv
+xrsn0 ersn0 RSN0 VDD VSS hall_drv_dly
+xrsn1 ersn1 RSN1 VDD VSS hall_drv_dly
+xrsn2 ersn2 RSN2 VDD VSS hall_drv_dly
+xrsn3 ersn3 RSN3 VDD VSS hall_drv_dly
+
+* integrator reset and output track
+xazn r rs naz VDD VSS hall_drv_nand2
+xthn r ts nth VDD VSS hall_drv_nand2
+xazi naz eaz VDD VSS hall_drv_inv
+xthi nth eth VDD VSS hall_drv_inv
+xaz eaz AZ VDD VSS hall_drv_dly
+xth eth TH VDD VSS hall_drv_dly
+
+* phases delayed on both edges, so the matrix opens after every sampling switch
+xmd0 p0 q0 VDD VSS hall_drv_dly wup=0.5u lup=6u ldn=20u
+xmd1 p1 q1 VDD VSS hall_drv_dly wup=0.5u lup=6u ldn=20u
+xmd2 p2 q2 VDD VSS hall_drv_dly wup=0.5u lup=6u ldn=20u
+xmd3 p3 q3 VDD VSS hall_drv_dly wup=0.5u lup=6u ldn=20u
+xmh0n r q0 nbh1 VDD VSS hall_drv_nand2
+xmh1n r q1 nbh2 VDD VSS hall_drv_nand2
+xmh2n r q2 nbh3 VDD VSS hall_drv_nand2
+xmh3n r q3 nbh4 VDD VSS hall_drv_nand2
+xml0n r q2 nbl1 VDD VSS hall_drv_nand2
+xml1n r q3 nbl2 VDD VSS hall_drv_nand2
+xml2n r q0 nbl3 VDD VSS hall_drv_nand2
+xml3n r q1 nbl4 VDD VSS hall_drv_nand2
+xq02 q0 q2 nq02 VDD VSS hall_drv_nor2
+xq13 q1 q3 nq13 VDD VSS hall_drv_nor2
+xsan rb nq02 esa VDD VSS hall_drv_nor2
+xsbn rb nq13 esb VDD VSS hall_drv_nor2
+xmh0i nbh1 ebh1 VDD VSS hall_drv_inv
+xmh1i nbh2 ebh2 VDD VSS hall_drv_inv
+xmh2i nbh3 ebh3 VDD VSS hall_drv_inv
+xmh3i nbh4 ebh4 VDD VSS hall_drv_inv
+xml0i nbl1 ebl1 VDD VSS hall_drv_inv
+xml1i nbl2 ebl2 VDD VSS hall_drv_inv
+xml2i nbl3 ebl3 VDD VSS hall_drv_inv
+xml3i nbl4 ebl4 VDD VSS hall_drv_inv
+xmh0 ebh1 dbh1 VDD VSS hall_drv_dly
+xmh1 ebh2 dbh2 VDD VSS hall_drv_dly
+xmh2 ebh3 dbh3 VDD VSS hall_drv_dly
+xmh3 ebh4 dbh4 VDD VSS hall_drv_dly
+xml0 ebl1 dbl1 VDD VSS hall_drv_dly
+xml1 ebl2 dbl2 VDD VSS hall_drv_dly
+xml2 ebl3 dbl3 VDD VSS hall_drv_dly
+xml3 ebl4 dbl4 VDD VSS hall_drv_dly
+xsad esa SA VDD VSS hall_drv_dly
+xsbd esb SB VDD VSS hall_drv_dly
+
+* bh and bl interlock for each contact
+xkh1i dbh1 kbh1 VDD VSS hall_drv_inv
+xkh2i dbh2 kbh2 VDD VSS hall_drv_inv
+xkh3i dbh3 kbh3 VDD VSS hall_drv_inv
+xkh4i dbh4 kbh4 VDD VSS hall_drv_inv
+xkl1i dbl1 kbl1 VDD VSS hall_drv_inv
+xkl2i dbl2 kbl2 VDD VSS hall_drv_inv
+xkl3i dbl3 kbl3 VDD VSS hall_drv_inv
+xkl4i dbl4 kbl4 VDD VSS hall_drv_inv
+xkh1 kbh1 BL1 BH1 VDD VSS hall_drv_nor2
+xkl1 kbl1 BH1 BL1 VDD VSS hall_drv_nor2
+xkh2 kbh2 BL2 BH2 VDD VSS hall_drv_nor2
+xkl2 kbl2 BH2 BL2 VDD VSS hall_drv_nor2
+xkh3 kbh3 BL3 BH3 VDD VSS hall_drv_nor2
+xkl3 kbl3 BH3 BL3 VDD VSS hall_drv_nor2
+xkh4 kbh4 BL4 BH4 VDD VSS hall_drv_nor2
+xkl4 kbl4 BH4 BL4 VDD VSS hall_drv_nor2
+.ends hall_drv

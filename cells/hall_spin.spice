@@ -1,0 +1,62 @@
+.subckt hall_spin VDD VSS BH BHS INP INN C1 C2 C3 C4 EBH1 EBH2 EBH3 EBH4 EBL1 EBL2 EBL3 EBL4 ESA ESB
+
+* local gate inverters
+xibh1 nbh1 EBH1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xibh1p nbh1 EBH1 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+xibh2 nbh2 EBH2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xibh2p nbh2 EBH2 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+xibh3 nbh3 EBH3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xibh3p nbh3 EBH3 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+xibh4 nbh4 EBH4 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xibh4p nbh4 EBH4 VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+xisa nsa ESA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xisap nsa ESA VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+xisb nsb ESB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+xisbp nsb ESB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+
+* bias switches
+* 80 ohm at 0.72 mA costs A0 58 mV of headroom, inside its loop
+xbh1 C1 nbh1 BH VDD sg13_hv_pmos w=100u l=0.45u ng=10
+xbh2 C2 nbh2 BH VDD sg13_hv_pmos w=100u l=0.45u ng=10
+xbh3 C3 nbh3 BH VDD sg13_hv_pmos w=100u l=0.45u ng=10
+xbh4 C4 nbh4 BH VDD sg13_hv_pmos w=100u l=0.45u ng=10
+
+* ground switches
+* 8 ohm at ss_cold keeps the bl drop near 6 mV at 0.72 mA
+xbl1 C1 EBL1 VSS VSS sg13_hv_nmos w=160u l=0.45u ng=16
+xbl2 C2 EBL2 VSS VSS sg13_hv_nmos w=160u l=0.45u ng=16
+xbl3 C3 EBL3 VSS VSS sg13_hv_nmos w=160u l=0.45u ng=16
+xbl4 C4 EBL4 VSS VSS sg13_hv_nmos w=160u l=0.45u ng=16
+
+* kelvin switches
+* no dc current, so small; pmos does the work at 2 v
+xkn1 C1 EBH1 BHS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xkp1 C1 nbh1 BHS VDD sg13_hv_pmos w=4u l=0.45u ng=1
+xkn2 C2 EBH2 BHS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xkp2 C2 nbh2 BHS VDD sg13_hv_pmos w=4u l=0.45u ng=1
+xkn3 C3 EBH3 BHS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xkp3 C3 nbh3 BHS VDD sg13_hv_pmos w=4u l=0.45u ng=1
+xkn4 C4 EBH4 BHS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xkp4 C4 nbh4 BHS VDD sg13_hv_pmos w=4u l=0.45u ng=1
+
+* sense switches, pair a (phases 0 and 2) and pair b (phases 1 and 3)
+* 200 ohm at tt and 370 ohm at ss_hot each, 4 nV/rtHz for the pair
+xsan2 C2 ESA INP VSS sg13_hv_nmos w=12u l=0.45u ng=2
+xsap2 C2 nsa INP VDD sg13_hv_pmos w=12u l=0.45u ng=2
+xsan4 C4 ESA INN VSS sg13_hv_nmos w=12u l=0.45u ng=2
+xsap4 C4 nsa INN VDD sg13_hv_pmos w=12u l=0.45u ng=2
+xsbn3 C3 ESB INP VSS sg13_hv_nmos w=12u l=0.45u ng=2
+xsbp3 C3 nsb INP VDD sg13_hv_pmos w=12u l=0.45u ng=2
+xsbn1 C1 ESB INN VSS sg13_hv_nmos w=12u l=0.45u ng=2
+xsbp1 C1 nsb INN VDD sg13_hv_pmos w=12u l=0.45u ng=2
+
+* estimated wiring
+xwc1 C1 VSS cparasitic c=150f
+xwc2 C2 VSS cparasitic c=150f
+xwc3 C3 VSS cparasitic c=150f
+xwc4 C4 VSS cparasitic c=150f
+xwbh BH VSS cparasitic c=200f
+xwbhs BHS VSS cparasitic c=100f
+xwinp INP VSS cparasitic c=80f
+xwinn INN VSS cparasitic c=80f
+.ends hall_spin

@@ -1,0 +1,90 @@
+Design notes
+============
+
+Each entry is a failure met while building the front end, with its cause and the fix. Block
+figures come from the block testbenches in ``bench/blocks`` (schematic, tt unless named).
+
+Bias chain
+----------
+
+Reference current too high
+   The first 26 kOhm resistor gave 9.4 uA a core branch, because the hv NMOS was weaker than
+   estimated, and the cascode-bias diode sat at 0.12 V. The resistor became 57 kOhm and the
+   diode 1 um by 10 um.
+
+Start-up operating point at zero current
+   A ramped supply takes its t = 0 value at the operating point. Sources that ramp are written
+   as ``dc VALUE pwl(...)`` so the operating point sees the supply.
+
+A6 could not sink 50 uA at ss_cold
+   Its bias follows the reference, which gives 7.8 uA there. The output stage became class AB.
+
+A6 offset of -17 mV
+   A separate current source into the floating pair did not match the tail branch. The pair now
+   sits in series with the input branch and carries exactly half the tail current, with a dummy
+   pair in the diode branch. The offset is about 1 mV.
+
+A6 wrong at ff_hot
+   One input device sat 0.16 V above the tail and left saturation. The input pair went to
+   W/L = 1 and the NMOS output to L = 2 um.
+
+A6 sinking margin 54.6 degrees
+   The unity-gain frequency was 2.1 MHz into 20 pF. Two 3 pF Miller capacitors and less input
+   gm give 76 to 82 degrees.
+
+A0 oscillated with the matrix open
+   The 300 kOhm hold resistor and 2 pF on BHS made a pole at 270 kHz, and the margin fell to
+   6 degrees. 1 pF across the resistor gives 71 to 75 degrees.
+
+A0 DC error up to 3.6 mV
+   The 1 um input pair was too short. L = 2 um for the pair and 4 um for the mirror give 0.5 to
+   1.9 mV.
+
+Instrumentation amplifier
+-------------------------
+
+Low loop gain
+   The first second stage (32/4 at 120 uA) gave 16 dB into the 13 kOhm load of R2 and R3, so
+   code 16 read 100.1 at ss_hot and the step took 8.8 us. A 320/2 second stage, 12/4 mirror
+   loads and Cc = 12 pF raise the loop gain to 55 to 59 dB and settle in 5.6 us at ss_hot.
+
+Averager and switch driver
+--------------------------
+
+Driver nets collided with port names
+   Internal nets ``trk``, ``rint`` and ``sh`` were the ports TRK, RINT and SH, because SPICE
+   ignores case, and the level shifters drove their own inputs (860 uA static). The internal
+   nets were renamed.
+
+Level shifter outputs swapped
+   True and complement outputs were the wrong way round, so every phase came out inverted.
+
+Parameter named ``ln``
+   ngspice reads it as the logarithm and stops with an undefined parameter. Renamed.
+
+Enable glitches at phase edges
+   TRK falls as the next phase rises, so gates of TRK and a phase opened a switch for about
+   150 ns. TRK is now combined with the delayed phase, and each OR term is written as the NOR
+   of the phases that do not change on that edge.
+
+Averager phase margin
+   Nulling resistors below 1/gm2 gave A5 40.6 degrees, and the 12 pF behind the reset switch
+   gave A4 47.6 degrees. Longer nulling resistors and 4 pF of Cc for A4 fixed both.
+
+Whole circuit
+-------------
+
+Sequencer flops raced with a slow clock
+   With the 5 ns clock edge fed straight to the flops, a value passed two flops in one edge
+   (the reset synchroniser released in one cycle and the phase register ran from the first
+   edge). The kit-cell netlist now has a clock buffer ahead of every flop.
+
+Simulator stalls on the clock and reset pins
+   The 1 kOhm source resistance into a few fF of gate made a picosecond node, and ngspice
+   stopped with "timestep too small" at the clock edges. The top has an estimated 500 fF pin
+   load on CLK and RST_N.
+
+Transient operating point fell to the unpowered state
+   ngspice's transient fallback for a hard operating point follows the waveforms from
+   t = 0, so ramped supplies gave an all-zero operating point. Operating-point benches set
+   ``supply_start=1`` and the supplies stand at their DC values there.

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding
+below came with a failing case, and the plan was changed before the blocks were drawn up.
+A second reading of the plan added findings R1 to R3. The last column names the bench, row
+or run that shows the case is handled. "spin" and the other bench names are the
+configuration's benches in ``signoff/hall.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The plate's mobility law left on in the spin bench moves the mid-code sensitivity to
+       11.7 mV/mT at ss_cold and 5.1 mV/mT at 125 C, outside the function window, while
+       turning it off everywhere would drop the 0.72 mA cold plate load.
+     - misses a row
+     - The plate model has two switches. ``tc_res`` scales the arms with the mobility and
+       ``tc_hall`` scales the Hall term. spin, drift and trim run ``tc_res`` on and
+       ``tc_hall`` off.
+     - function_corners; plate tests in ``tests/test_plate.py``
+   * - 2
+     - A held phase with a stopped clock has no unique DC solution, and with the averager's
+       summing node floating A4 rails, so supply rejection and noise would read a rail or
+       divide by zero.
+     - misses a row
+     - The held state is reset. Reset gives phase 0, A4 in reset, A5 tracking and every
+       sampling switch open. psrr and noise print the in-amp part and the averager part apart.
+     - psrr_1mhz, noise_100khz
+   * - 3
+     - A4 and A5 offsets come after demodulation and give a worst of ten seeds near 50 uV.
+     - misses a row
+     - A4's reset leaves only half of its offset at OUT. A5's input pair is sized for about
+       0.3 mV. A budget line of 15 uV covers both.
+     - residual_offset_mismatch
+   * - 4
+     - Averager switches changing on one edge were not ordered, so a transfer switch
+       closing 1 ns early puts 620 uV of error at the input.
+     - misses a row
+     - hall_drv delays every closing switch and opens every opening one fast, so pairs on one
+       edge are ordered, and summing-side switches open before VA-side ones.
+     - switch_gap, plate_order, matrix_delay (from spin)
+   * - 5
+     - With VDD up and VDDD absent the level shifters can turn on one contact's BH and BL
+       switches together, and A0 drives 9 mA into VSS.
+     - blocks function at power-up
+     - hall_drv holds every enable low from a VDD-domain power-on pulse until VDDD is
+       present, and interlocks BH and BL of each contact in the VDD domain.
+     - powerup_current
+   * - 6
+     - Start-up time counted from 90 % of a 1 ms ramp is negative for a good reference and
+       passes a reference that tracks VDD by coincidence.
+     - misses a row
+     - Time is counted from VDD at its final value, for 10 us and 1 ms ramps.
+     - startup
+   * - 7
+     - About 42 whole-circuit transients at 4.8 CPU-minutes each nearly fill CI's budget.
+     - breaks the CI budget
+     - spin is reset plus four frames and drift one frame pair a temperature. Each bench's
+       CPU time is recorded in the README.
+     - README, CPU time table
+   * - 8
+     - The noise budget was set at 25 C. At ss_hot the input pairs, switches, R1 and kT/C add
+       to about 27 nV/rtHz against 30.
+     - weakens the margin
+     - The budget is written at ss_hot, with input devices of about 800 um2, R1 below
+       2 kOhm and sampling capacitors of 2 pF or more.
+     - noise_100khz at every corner
+   * - 9
+     - Every absolute gain error is a loss, so a plate at 0.95 needs code 29.6 of 31.
+     - weakens the margin
+     - R4/R3 is built about 1.5 % high, so code 16 is near the target at tt.
+     - sensitivity_trimmed at plate_gain 0.95, 1.0 and 1.05
+   * - 10
+     - The planned circuit fault described the plan's own wiring and could not fail.
+     - the fault could not fail
+     - The fault swaps phase 2's sense wiring (INP = C4, INN = C2), which halves the
+       sensitivity.
+     - the fault ``tests/faults/phase2_sense_swap.patch``
+   * - R1
+     - The reset text both held phase 0 on the matrix and kept every matrix switch open until
+       reset was released. Followed literally, A0 has no feedback and rails, the sense
+       inputs float, and the held-state benches measure a disconnected front end.
+     - misses a row
+     - The matrix is held open only from the VDD power-on pulse until VDDD is present.
+       After that reset selects phase 0 with its BH, BL, Kelvin and sense switches closed.
+       A0 also has a local 300 kOhm feedback path, so it stays near VREF while the matrix is
+       open.
+     - powerup (a0_reset_ma, bhs_reset); psrr and noise run in that state
+   * - R2
+     - Applying the sign on transfer gives the plus and minus samples the gains C_S and
+       C_S + Cp, so 3 mV of amplifier offset leaves 30 uV against a 10 uV allocation.
+     - misses a row
+     - Phases 0 and 1 are bottom-plate sampled and transferred together. Phases 2 and 3
+       are transferred live through an inverting, stray-insensitive path whose capacitor
+       is connected to the summing node while A4 is in reset. Every stray is then driven
+       or held at the summing node at both charge-defining instants. Strays are in the
+       averager netlist.
+     - residual_offset, residual_offset_mismatch (from spin)
+   * - R3
+     - A start-up bench that compares the current with its own final value passes a
+       reference stuck at zero current.
+     - misses a row
+     - The band is 1 % of the live operating-point current of the same corner, which is
+       first checked against 5 to 20 uA. Each ramp starts from 0 V with every node
+       discharged, and a band never reached prints the whole window, so the row fails.
+     - startup

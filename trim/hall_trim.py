@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "hall_frontend.spice"
+FIXTURE = ROOT / "bench" / "frontend_tb.inc"
+PLATE_OSDI = ROOT / "build" / "plate" / "hall_plate.osdi"
+
+TARGET_MV_PER_MT = 8.16
+FIELD_MT = 10.0
+STEP = 0.005
+NOMINAL_CODE = 16
+CODES = range(32)
+MAX_RUNS = 5
+
+# read 2 to 8 us into the held window of frames 0 and 1, which starts 10 us into the next frame
+READ_FROM = 12e-6
+READ_TO = 18e-6
+
+NAMES = ("trim_out_neg", "trim_out_pos")
+FATAL = re.compile(r"^\s*error\b|failed!|simulation\(s\) aborted|timestep too small",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+class TrimError(Exception):
+    pass
+
+
+def sensitivity(out_neg, out_pos, field_mt=FIELD_MT):
+    """OUT - OUTREF in volts at -field_mt and +field_mt, returned in mV/mT."""
+    sens = (out_pos - out_neg) / (2 * field_mt) * 1e3
+    if not sens > 0:
+        raise TrimError(f"sensitivity {sens:.5g} mV/mT is not positive: field or output swapped")
+    return sens
+
+
+def relative_gain(code):
+    return 1 + STEP * (code - NOMINAL_CODE)
+
+
+def predict_code(sens, code=NOMINAL_CODE):
+    wanted = NOMINAL_CODE + (TARGET_MV_PER_MT * relative_gain(code) / sens - 1) / STEP
+    return min(max(math.floor(wanted + 0.5), CODES[0]), CODES[-1])
+
+
+def nearest_code(measured):
+    # a tie goes to the smaller move from the nominal code, so the order of entry never matters
+    return min(measured, key=lambda code: (abs(measured[code] - TARGET_MV_PER_MT),
+                                           abs(code - NOMINAL_CODE), code))
+
+
+def step_size(measured):
+    codes = sorted(measured)
+    if len(codes) == 1:
+        code = codes[0]
+        return measured[code] / relative_gain(code) * STEP
+
+    for low, high in zip(codes, codes[1:]):
+        if measured[high] <= measured[low]:
+            raise TrimError(f"sensitivity falls from code {low} to code {high}")
+    return (measured[codes[-1]] - measured[codes[0]]) / (codes[-1] - codes[0])
+
+
+def next_code(measured):
+    best = nearest_code(measured)
+    error = measured[best] - TARGET_MV_PER_MT
+    if abs(error) <= step_size(measured) / 2:
+        return None
+
+    neighbour = best + (1 if error < 0 else -1)
+    if neighbour not in CODES or neighbour in measured:
+        return None
+    return neighbour
+
+
+def search(measure, max_runs=MAX_RUNS):
+    """Call measure(code) -> mV/mT as few times as possible, return the chosen code and every value."""
+    measured = {}
+
+    def take(code):
+        if len(measured) == max_runs:
+            raise TrimError(f"no decision within {max_runs} runs, measured {measured}")
+        measured[code] = measure(code)
+
+    take(NOMINAL_CODE)
+    code = predict_code(measured[NOMINAL_CODE])
+    while code is not None:
+        if code not in measured:
+            take(code)
+        code = next_code(measured)
+    return nearest_code(measured), measured
+
+
+def stimulus():
+    return f"""\
+* -{FIELD_MT:g} mT through frame 0, +{FIELD_MT:g} mT from the start of frame 1
+vb b 0 pwl(0 {-FIELD_MT:g} {{t_run+t_frame+0.5u}} {-FIELD_MT:g} {{t_run+t_frame+0.6u}} {FIELD_MT:g})
+
+.csparam t_run={{t_run}}
+.csparam t_frame={{t_frame}}
+.options method=gear reltol=1e-4
+
+.control
+let neg_from = t_run + t_frame + {READ_FROM:g}
+let neg_to = t_run + t_frame + {READ_TO:g}
+let pos_from = t_run + 2*t_frame + {READ_FROM:g}
+let pos_to = t_run + 2*t_frame + {READ_TO:g}
+let stop = pos_to + 2e-6
+
+save v(out) v(outref)
+tran 50n $&stop 0 500n uic
+
+let dout = v(out) - v(outref)
+meas tran out_neg avg dout from=$&neg_from to=$&neg_to
+meas tran out_pos avg dout from=$&pos_from to=$&pos_to
+echo "trim_out_neg = $&out_neg"
+echo "trim_out_pos = $&out_pos"
+.endc
+.end
+"""
+
+
+def deck_text(code, plate_gain, circuit, fixture=FIXTURE):
+    lines = [f"trim: whole front end at code {code}, plate_gain {plate_gain:g}, "
+             f"field -{FIELD_MT:g} then +{FIELD_MT:g} mT"]
+    lines += [f'.include "{Path(path).resolve()}"' for path in circuit]
+    lines.append(f".param trim_code={code} plate_gain={plate_gain:g} supply_start=0 run=1")
+    lines.append(".param ripple=0 sense=0 t_ripple=1 t_sense=1")
+    lines.append(f'.include "{Path(fixture).resolve()}"')
+    return "\n".join(lines) + "\n\n" + stimulus()
+
+
+def osdi_files():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    files = sorted(kit.glob("*.osdi"))
+    if not files:
+        raise TrimError(f"no kit OSDI models in {kit}")
+    if not PLATE_OSDI.exists():
+        raise TrimError(f"{PLATE_OSDI} is missing: run make first")
+    return files + [PLATE_OSDI]
+
+
+def write_spiceinit(folder, osdi=()):
+    lines = ["set num_threads=1"] + [f"osdi '{path}'" for path in osdi]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def parse_output(text, names=NAMES):
+    fatal = FATAL.search(text)
+    if fatal:
+        line = text[text.rfind("\n", 0, fatal.start()) + 1:].split("\n", 1)[0].strip()
+        raise TrimError(f"ngspice reported: {line}")
+
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (.*)$", text, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise TrimError(f"{name} printed {len(found)} times, expected once")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise TrimError(f"{name} is not a number: {found[0]!r}") from None
+        if not math.isfinite(value):
+            raise TrimError(f"{name} is not finite: {found[0]!r}")
+        values[name] = value
+    return values
+
+
+def run_ngspice(deck):
+    """Run one deck in batch mode in its own folder and return its measured values."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise TrimError(f"ngspice did not start: {error}") from None
+    if result.returncode != 0:
+        raise TrimError(f"ngspice exited with {result.returncode}, see {log}")
+    try:
+        return parse_output(log.read_text(errors="replace"))
+    except TrimError as error:
+        raise TrimError(f"{error} (see {log})") from None
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"error: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+    plate_gain = float(os.environ.get("SIGNOFF_PLATE_GAIN", "1.0"))
+    runs = []
+
+    def measure(code):
+        deck = folder / f"trim_code{code}.sp"
+        deck.write_text(deck_text(code, plate_gain, [header, netlist, TOP]))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        values = run_ngspice(deck)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+        runs.append(code)
+        index = len(runs)
+        print(f"run{index}_code = {code}")
+        print(f"run{index}_out_neg_mv = {values['trim_out_neg'] * 1e3:.5f}")
+        print(f"run{index}_out_pos_mv = {values['trim_out_pos'] * 1e3:.5f}")
+        print(f"run{index}_cpu_s = {cpu:.1f}", flush=True)
+        sens = sensitivity(values["trim_out_neg"], values["trim_out_pos"])
+        print(f"run{index}_sens_mv_per_mt = {sens:.5f}", flush=True)
+        return sens
+
+    try:
+        write_spiceinit(folder, osdi_files())
+        code, measured = search(measure)
+    except TrimError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"sens_mv_per_mt = {measured[code]:.5f}")
+    print(f"code = {code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

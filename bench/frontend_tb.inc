@@ -1,7 +1,5 @@
-* transient runs start from zero with uic and supply_start=0, so the supplies ramp as at
-* power-up. operating-point runs take supply_start=1, because ngspice's transient fallback
-* for a hard operating point follows the waveforms from t = 0. the stopped clock and low
-* reset hold the reset state there.
+* runs start from zero with uic and supply_start=0, so the supplies ramp as at power-up.
+* with run=0 the clock stays low and reset is held, which is the reset state.
 * reset is released at 3 us and the sequencer runs from the third rising edge, at 25 us
 .param t_run=25u t_frame=40u
 .param bit0={floor(trim_code/1)-2*floor(trim_code/2)}

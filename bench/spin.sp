@@ -1,4 +1,4 @@
-spin: whole front end from reset, two frames at 0 mT and two at +10 mT
+spin: whole front end from reset, two frames at 0 mT and one at +10 mT
 .param trim_code=16 plate_gain=1.0 supply_start=0 run=1
 .param ripple=0 sense=0 t_ripple=1 t_sense=1
 .include ../cells/hall_frontend.spice
@@ -16,46 +16,42 @@ save v(out) v(outref) v(valid) v(clk) i(vdd) i(vddd) i(vc1) i(vc2) i(vc3) i(vc4)
 + v(xfe.esa) v(xfe.esb) v(xfe.az) v(xfe.th)
 + v(xfe.lva0) v(xfe.lva1) v(xfe.lva2) v(xfe.lva3) v(xfe.lref0) v(xfe.lref1) v(xfe.lref2) v(xfe.lref3)
 + v(xfe.rref0) v(xfe.rref1) v(xfe.rref2) v(xfe.rref3) v(xfe.rsn0) v(xfe.rsn1) v(xfe.rsn2) v(xfe.rsn3)
-tran 50n 200u 0 500n uic
+tran 50n 165u 0 500n uic
 
-* held output of frames 0 to 3, read in the next frame while a5 holds
+* held output of frames 0 to 2, read in the next frame while a5 holds. the field
+* steps at the frame boundary, so frame 2 is a whole frame at +10 mT
 let us = 1e-6
 let w0a = t_run + 62*us
 let w0b = t_run + 78*us
 let w1a = t_run + 102*us
 let w1b = t_run + 118*us
-let w2a = t_run + 142*us
-let w2b = t_run + 158*us
-let w3a = t_run + 171*us
-let w3b = t_run + 174*us
-let isa = t_run + 120*us
-let isb = t_run + 160*us
+let w2a = t_run + 131*us
+let w2b = t_run + 139*us
+let isa = t_run + 80*us
+let isb = t_run + 120*us
 let dout = v(out) - v(outref)
 meas tran out_f0 avg dout from=$&w0a to=$&w0b
 meas tran out_f1 avg dout from=$&w1a to=$&w1b
 meas tran out_f2 avg dout from=$&w2a to=$&w2b
-meas tran out_f3 avg dout from=$&w3a to=$&w3b
-meas tran valid_end find v(valid) at=$&w3b
+meas tran valid_end find v(valid) at=$&w2b
 
-* supply current over frame 3, plate current removed
+* supply current over frame 2, plate current removed
 let iplate = (abs(i(vc1)) + abs(i(vc2)) + abs(i(vc3)) + abs(i(vc4))) / 2
 let isupply = -i(vdd) - i(vddd)
 meas tran isup avg isupply from=$&isa to=$&isb
 meas tran iplt avg iplate from=$&isa to=$&isb
 
-let sens = (out_f3 - out_f1) * 100
-let gain = (out_f3 - out_f1) / 816e-6
+let sens = (out_f2 - out_f1) * 100
+let gain = (out_f2 - out_f1) / 816e-6
 let offset = abs(out_f1) / gain * 1e6
 let idd = (isup - iplt) * 1e3
 let plate_ma = iplt * 1e3
 let out_0mt_mv = out_f1 * 1e3
-let out_10mt_mv = out_f3 * 1e3
+let out_10mt_mv = out_f2 * 1e3
 let first_0mt_mv = out_f0 * 1e3
-let first_10mt_mv = out_f2 * 1e3
 echo "out_0mt_mv = $&out_0mt_mv"
 echo "out_10mt_mv = $&out_10mt_mv"
 echo "first_0mt_mv = $&first_0mt_mv"
-echo "first_10mt_mv = $&first_10mt_mv"
 echo "chain_gain = $&gain"
 echo "sens_mv_per_mt = $&sens"
 echo "offset_uv = $&offset"

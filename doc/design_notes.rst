@@ -88,3 +88,32 @@ Transient operating point fell to the unpowered state
    ngspice's transient fallback for a hard operating point follows the waveforms from
    t = 0, so ramped supplies gave an all-zero operating point. Operating-point benches set
    ``supply_start=1`` and the supplies stand at their DC values there.
+
+Operating point of the whole front end
+   In the reset state ngspice's gmin and source stepping fail on the whole front end, though
+   each part (the analog blocks with fixed enables, the driver with the sequencer) converges
+   alone, and a transient operating point from flat supplies stalls with "timestep too small".
+   The noise bench takes its operating point from a 60 us transient operating point that
+   follows the supply ramp from zero. The supply-rejection bench is a transient in the reset
+   state, with the 1 MHz responses taken by correlation over ten periods, so it needs no
+   operating point at all.
+
+Transient stall in frame 3
+   The spin run stopped at 170 us ("timestep too small") in two runs, one of them with
+   ``itl4=100``, on the falling edge where C_S2 starts its live transfer in the fourth frame.
+   Frame 2 had passed the same edge. The spin bench now ends after the first whole frame at
+   +10 mT (165 us), which the field step at the frame boundary allows. The cause is not found.
+
+Sequencer in Icarus
+   The sequencer was also run as its RTL through ngspice's d_cosim to save CPU time. The
+   whole circuit took the same time, because the driver's edges and the switch transitions set
+   the time step, and the async reset never reached the RTL, since RST_N is low from t = 0 and
+   Icarus saw no falling edge. The kit-cell netlist was kept.
+
+Transient stalls at clock edges
+   At ss_cold, ff_hot and several mismatch seeds the whole-circuit transient stops with
+   "timestep too small" on a clock edge, naming CLK, RST_N or a sequencer output. The lone
+   sequencer ran through with 1 pF on its clock pin and stalled with 10 fF. In a trial run of
+   mismatch seed 1, 2 pF more on the bench side of CLK and RST_N carried the run past the
+   edge where it had stopped. That change is not in the benches yet, so the rows that those
+   runs judge stand in the pending list.

@@ -18,7 +18,37 @@ VREF --> refbuf A6 (REF = 0.75 VREF) --> REF = OUTREF     ibias (constant gm) --
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistor-level netlists of `cells/`, with
+estimated wire loads; nothing is drawn or extracted yet) in the run of
+`signoff run signoff/hall.toml` on this source tree, except noise and the trimmed
+sensitivity, which come from `signoff sim signoff/hall.toml noise|trim` runs of the same tree.
+"stopped" means the whole-circuit transient ended with ngspice's "timestep too small" at a
+clock edge, so the row was not measured there (see `signoff/pending`).
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| sensitivity at code 16 (spin), mV/mT | 7.5 to 8.8 | 8.31 | stopped | 8.29 | stopped |
+| residual offset (spin), uV | at most 60 | 1.2 | stopped | 0.8 | stopped |
+| residual offset, 10 seeds at tt, uV | at most 60 | 1.2, 11.2, 1.9, 6.0, 3.5 (seeds 2, 4, 5, 8, 9); seeds 1, 3, 6, 7 and 10 stopped | | | |
+| supply current without the plate (spin), mA | at most 1.2 (tt) | 0.858 | | 0.936 | |
+| supply rejection at 1 MHz (psrr), dB | at least 40 | 34.1 | 31.9 | 28.8 | 37.5 |
+| gain drift -40 to 125 C (drift), % | within 3 | stopped | stopped | stopped | stopped |
+| noise at 100 kHz (noise), nV/rtHz | at most 30 | not valid | not valid | not valid | not valid |
+| trimmed sensitivity (trim), mV/mT | 8.0784 to 8.2416 | stopped | | | |
+| least phase margin (stability), deg | at least 60 | 63.4 | 64.1 | 63.1 | 59.8 |
+| start-up of the reference (startup), us | at most 20 | 0 | 0 | 0 | 0 |
+| least break-before-make gap (spin), ns | at least 20 | 81.5 | stopped | 155.3 | stopped |
+| matrix delay after the hold edge (spin), ns | at least 50 | 76.5 | stopped | 134.3 | stopped |
+| bottom plate before top plate (spin), ns | at least 5 | 23.4 | stopped | 41.3 | stopped |
+| A0 current at power-up (powerup), mA | at most 1 | 0.56 | 0.72 | 0.42 | 0.49 |
+| nonlinearity, model agreement, sequencer bench and flow | | not built | | | |
+| planted fault, phase 2 sense wiring swapped | function_tt fails | stopped at 105 us; frame 0 reads 252.8 mV at 0 mT | | | |
+
+At tt the held output is 0.125 mV at 0 mT and 83.19 mV at +10 mT, a chain gain of 101.8 with
+the plate current of 0.49 mA. The noise run's operating point, reached through ngspice's
+transient operating point, leaves the matrix open, so its in-amp figure (10^9 nV/rtHz) does
+not describe the circuit. The block testbenches give the in-amp alone 13.2 nV/rtHz at tt and
+17.5 at ss_hot (`bench/blocks/inamp_tt.sp`, schematic).
 
 ## Use
 
@@ -77,4 +107,17 @@ sequencer's enables are in `doc/design_review.rst` (finding R2) and the decoding
 
 ## CPU time
 
-CPU_TABLE
+CPU time of one run at tt, measured on this machine with one ngspice thread, schematic.
+
+| bench | CPU time |
+|---|---|
+| spin | about 11 minutes (165 us of the whole circuit) |
+| drift | about 20 minutes (three temperatures of 121 us) |
+| trim | about 6 minutes a code |
+| psrr | about 5 minutes |
+| noise | about 2 minutes |
+| stability | under 1 minute |
+| startup | a few seconds |
+| powerup | about 1 minute |
+
+spin is over the plan's 3 CPU-minutes, which is listed in `signoff/pending`.

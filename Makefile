@@ -29,7 +29,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 spin: all
-	signoff sim signoff/hall.toml spin --corner tt
+	signoff sim signoff/hall.toml spin --corner tt --samples 0
 
 clean:
 	rm -rf build

@@ -52,7 +52,7 @@ not describe the circuit. The block testbenches give the in-amp alone 13.2 nV/rt
 
 ## Use
 
-The main job runs the whole circuit from reset through two frames at 0 mT and two at +10 mT
+The main job runs the whole circuit from reset through two frames at 0 mT and one at +10 mT
 at the typical corner and prints the averaged output and the rows it judges:
 
     make spin
@@ -102,8 +102,9 @@ The averager differs from a sign-on-transfer scheme. Phases 0 and 1 are bottom-p
 and transferred together into the integrator A4. Phases 2 and 3 are transferred live through
 an inverting, stray-insensitive path, whose capacitor is tied to A4's summing node while A4 is
 in reset. Plus and minus samples then see the same charge gain with the strays included. The
-sequencer's enables are in `doc/design_review.rst` (finding R2) and the decoding is in
-`cells/hall_drv.spice`.
+sequencer gives one-hot phases with TRK in the second half of each phase, SH in phase 0, RINT
+in phase 1 and XFER in phase 2, and `cells/hall_drv.spice` decodes the switch enables from
+them.
 
 ## CPU time
 

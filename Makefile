@@ -9,7 +9,7 @@ all: plate seq
 
 plate: build/plate/hall_plate.osdi
 
-seq: build/seq/hall_seq.spice
+seq: build/seq/hall_seq.spice build/seq/hall_seq.vvp
 
 build/plate/hall_plate.osdi: bench/plate/hall_plate.va
 	mkdir -p $(@D)
@@ -24,6 +24,10 @@ build/seq/hall_seq.json: rtl/hall_seq.sv scripts/seq_synth.ys build/seq/sg13g2_t
 
 build/seq/hall_seq.spice: build/seq/hall_seq.json scripts/seq_netlist.py
 	$(PYTHON) scripts/seq_netlist.py $< $(KIT)/spice/sg13g2_stdcell.spice $@
+
+build/seq/hall_seq.vvp: bench/seq/hall_seq_cosim.sv rtl/hall_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,7 @@
-* runs start from zero with uic and supply_start=0, so the supplies ramp as at power-up.
-* with run=0 the clock stays low and reset is held, which is the reset state.
-* reset is released at 3 us and the sequencer runs from the third rising edge, at 25 us
+* sources, plate and load around xfe, which the deck instantiates
+* with supply_start=0 the supplies ramp from zero as at power-up. with run=0 the
+* clock stays low and reset is held, which is the reset state. reset is released
+* at 3 us and the sequencer runs from the third rising edge, at 25 us
 .param t_run=25u t_frame=40u
 .param bit0={floor(trim_code/1)-2*floor(trim_code/2)}
 .param bit1={floor(trim_code/2)-2*floor(trim_code/4)}
@@ -39,8 +40,6 @@ vc4 c4 sc4 dc 0 ac 0
 * contacts, for the supply-rejection bench only
 bsense2 sc2 pc2 v={sense}*sin(6.2831853e6*time)*(time>{t_sense})
 bsense4 sc4 pc4 v={-sense}*sin(6.2831853e6*time)*(time>{t_sense})
-
-xfe vdd 0 vddd vref clk rst_n trim0 trim1 trim2 trim3 trim4 c1 c2 c3 c4 out outref valid hall_frontend
 
 * next stage
 cout out 0 5p

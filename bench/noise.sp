@@ -5,17 +5,18 @@ noise: input-referred amplifier noise at 100 kHz in the reset state, plate noise
 .param c_sample=2p
 .include ../cells/hall_frontend.spice
 .include frontend_tb.inc
+xfe vdd 0 vddd vref clk rst_n trim0 trim1 trim2 trim3 trim4 c1 c2 c3 c4 out outref valid hall_frontend
 vb b 0 0
 .csparam c_sample={c_sample}
 
 * reset holds phase 0, so vc2 in series with c2 drives the sense pair
 .control
 optran 0 0 0 50n 60u 0
-noise v(xfe.va, outref) vc2 lin 1 100k 100k 1
+noise v(xfe.xcore.va, outref) vc2 lin 1 100k 100k 1
 let gain = onoise_spectrum / inoise_spectrum
 let inamp = inoise_spectrum
-let switch = onoise_n.xfe.xspin.xsan2.nsg13_hv_nmos / gain
-let resistor = onoise_n.xfe.xamp.xr1_1.nr1 / gain
+let switch = onoise_n.xfe.xcore.xspin.xsan2.nsg13_hv_nmos / gain
+let resistor = onoise_n.xfe.xcore.xamp.xr1_1.nr1 / gain
 
 noise v(out, outref) vc2 lin 1 100k 100k
 let averager = onoise_spectrum / 100

@@ -3,6 +3,7 @@ psrr: supply rejection at 1 MHz in the reset state, by lock-in on a transient
 .param ripple=10m sense=0.2m t_ripple=40u t_sense=70u
 .include ../cells/hall_frontend.spice
 .include frontend_tb.inc
+xfe vdd 0 vddd vref clk rst_n trim0 trim1 trim2 trim3 trim4 c1 c2 c3 c4 out outref valid hall_frontend
 vb b 0 0
 .options method=gear reltol=1e-4
 
@@ -11,14 +12,14 @@ vb b 0 0
 * 0.4 mV differential 1 MHz signal is applied at the sense contacts. each response is
 * taken over ten whole periods by correlation with sine and cosine.
 .control
-save v(xfe.va) v(outref) v(out) v(xfe.inp) v(xfe.inn)
+save v(xfe.xcore.va) v(outref) v(out) v(xfe.xcore.inp) v(xfe.xcore.inn)
 tran 10n 90u 0 50n uic
 let w = 2*pi*1e6
 let s = sin(w*time)
 let c = cos(w*time)
-let va = v(xfe.va) - v(outref)
+let va = v(xfe.xcore.va) - v(outref)
 let vo = v(out) - v(outref)
-let vs = v(xfe.inp) - v(xfe.inn)
+let vs = v(xfe.xcore.inp) - v(xfe.xcore.inn)
 let vas = va*s
 let vac = va*c
 let vos = vo*s

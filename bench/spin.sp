@@ -1,21 +1,22 @@
 spin: whole front end from reset, two frames at 0 mT and one at +10 mT
 .param trim_code=16 plate_gain=1.0 supply_start=0 run=1
 .param ripple=0 sense=0 t_ripple=1 t_sense=1
-.include ../cells/hall_frontend.spice
+.include frontend_rtl.inc
 .include frontend_tb.inc
+xfe vdd 0 vddd vref clk rst_n trim0 trim1 trim2 trim3 trim4 c1 c2 c3 c4 out outref valid hall_frontend_rtl
 
 * field steps at the start of frame 2
 vb b 0 pwl(0 0 {t_run+2*t_frame+0.5u} 0 {t_run+2*t_frame+0.6u} 10)
 
 .csparam t_run={t_run}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 xtrtol=7
 
 .control
-save v(out) v(outref) v(valid) v(clk) i(vdd) i(vddd) i(vc1) i(vc2) i(vc3) i(vc4)
-+ v(xfe.ebh1) v(xfe.ebh2) v(xfe.ebh3) v(xfe.ebh4) v(xfe.ebl1) v(xfe.ebl2) v(xfe.ebl3) v(xfe.ebl4)
-+ v(xfe.esa) v(xfe.esb) v(xfe.az) v(xfe.th)
-+ v(xfe.lva0) v(xfe.lva1) v(xfe.lva2) v(xfe.lva3) v(xfe.lref0) v(xfe.lref1) v(xfe.lref2) v(xfe.lref3)
-+ v(xfe.rref0) v(xfe.rref1) v(xfe.rref2) v(xfe.rref3) v(xfe.rsn0) v(xfe.rsn1) v(xfe.rsn2) v(xfe.rsn3)
+save v(out) v(outref) v(valid) v(clk) v(b) v(xfe.xcore.va) v(xfe.xcore.bh) v(xfe.xcore.bhs) i(vdd) i(vddd) i(vc1) i(vc2) i(vc3) i(vc4)
++ v(xfe.xcore.ebh1) v(xfe.xcore.ebh2) v(xfe.xcore.ebh3) v(xfe.xcore.ebh4) v(xfe.xcore.ebl1) v(xfe.xcore.ebl2) v(xfe.xcore.ebl3) v(xfe.xcore.ebl4)
++ v(xfe.ph0) v(xfe.ph1) v(xfe.ph2) v(xfe.ph3) v(xfe.xcore.esa) v(xfe.xcore.esb) v(xfe.xcore.az) v(xfe.xcore.th)
++ v(xfe.xcore.lva0) v(xfe.xcore.lva1) v(xfe.xcore.lva2) v(xfe.xcore.lva3) v(xfe.xcore.lref0) v(xfe.xcore.lref1) v(xfe.xcore.lref2) v(xfe.xcore.lref3)
++ v(xfe.xcore.rref0) v(xfe.xcore.rref1) v(xfe.xcore.rref2) v(xfe.xcore.rref3) v(xfe.xcore.rsn0) v(xfe.xcore.rsn1) v(xfe.xcore.rsn2) v(xfe.xcore.rsn3)
 tran 50n 165u 0 500n uic
 
 * held output of frames 0 to 2, read in the next frame while a5 holds. the field
@@ -62,9 +63,12 @@ echo "valid = $&valid_end"
 * enables over frame 1 for the ordering check
 set wr_singlescale
 set wr_vecnames
-wrdata spin_edges.txt v(clk) v(xfe.ebh1) v(xfe.ebh2) v(xfe.ebh3) v(xfe.ebh4)
-+ v(xfe.ebl1) v(xfe.ebl2) v(xfe.ebl3) v(xfe.ebl4) v(xfe.esa) v(xfe.esb) v(xfe.az) v(xfe.th)
-+ v(xfe.lva0) v(xfe.lva1) v(xfe.lva2) v(xfe.lva3) v(xfe.lref0) v(xfe.lref1) v(xfe.lref2) v(xfe.lref3)
-+ v(xfe.rref0) v(xfe.rref1) v(xfe.rref2) v(xfe.rref3) v(xfe.rsn0) v(xfe.rsn1) v(xfe.rsn2) v(xfe.rsn3)
+wrdata spin_edges.txt v(clk) v(xfe.ph0) v(xfe.ph1) v(xfe.ph2) v(xfe.ph3) v(xfe.xcore.ebh1) v(xfe.xcore.ebh2) v(xfe.xcore.ebh3) v(xfe.xcore.ebh4)
++ v(xfe.xcore.ebl1) v(xfe.xcore.ebl2) v(xfe.xcore.ebl3) v(xfe.xcore.ebl4) v(xfe.xcore.esa) v(xfe.xcore.esb) v(xfe.xcore.az) v(xfe.xcore.th)
++ v(xfe.xcore.lva0) v(xfe.xcore.lva1) v(xfe.xcore.lva2) v(xfe.xcore.lva3) v(xfe.xcore.lref0) v(xfe.xcore.lref1) v(xfe.xcore.lref2) v(xfe.xcore.lref3)
++ v(xfe.xcore.rref0) v(xfe.xcore.rref1) v(xfe.xcore.rref2) v(xfe.xcore.rref3) v(xfe.xcore.rsn0) v(xfe.xcore.rsn1) v(xfe.xcore.rsn2) v(xfe.xcore.rsn3)
+
+* held output, va and the bias line, for reading the waveforms
+wrdata spin_waves.txt v(clk) v(b) v(out) v(outref) v(xfe.xcore.va) v(xfe.xcore.bh) v(xfe.xcore.bhs)
 .endc
 .end

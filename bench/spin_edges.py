@@ -28,7 +28,7 @@ SIGNALS = sorted(MATRIX | {f"{kind}{k}" for kind in ("lva", "lref", "rref", "rsn
 
 def read_table(path):
     lines = Path(path).read_text().split("\n")
-    header = [name.removeprefix("v(").removesuffix(")").removeprefix("xfe.") for name in lines[0].split()]
+    header = [name.removeprefix("v(").removesuffix(")").rsplit(".", 1)[-1] for name in lines[0].split()]
     if not header or header[0] != "time":
         raise ValueError(f"{path}: no 'time' header")
     columns = {name: [] for name in header}
@@ -57,6 +57,27 @@ def crossing(time, values, level, rising, after, before):
             share = (level - low) / (high - low)
             return time[index - 1] + share * (time[index] - time[index - 1])
     return None
+
+
+def value_at(time, values, moment):
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise ValueError(f"no sample at {moment * 1e6:.3f} us")
+
+
+def phase_faults(columns, t_run, vddd, frames=3):
+    """Phases, sampled mid-phase over the first frames, that are not the one expected alone."""
+    missing = [f"ph{k}" for k in range(4) if f"ph{k}" not in columns]
+    if missing:
+        raise ValueError(f"signals missing: {missing}")
+    faults = 0
+    for index in range(4 * frames):
+        moment = t_run + (10 * index + 5) * 1e-6
+        high = [k for k in range(4) if value_at(columns["time"], columns[f"ph{k}"], moment) > vddd / 2]
+        faults += high != [index % 4]
+    return faults
 
 
 def ordering(columns, t_run, vdd, vddd):
@@ -104,7 +125,9 @@ def main():
     args = parser.parse_args()
     if args.vdd is None or args.vddd is None:
         parser.error("supply levels unknown: give --vdd and --vddd or run under signoff")
-    gap, delay, order = ordering(read_table(args.table), args.t_run, args.vdd, args.vddd)
+    columns = read_table(args.table)
+    gap, delay, order = ordering(columns, args.t_run, args.vdd, args.vddd)
+    print(f"phase_faults = {phase_faults(columns, args.t_run, args.vddd)}")
     print(f"min_gap_ns = {gap:.3f}")
     print(f"matrix_delay_ns = {delay:.3f}")
     print(f"plate_order_ns = {order:.3f}")

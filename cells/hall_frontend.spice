@@ -1,4 +1,19 @@
 .subckt hall_frontend VDD VSS VDDD VREF CLK RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 C1 C2 C3 C4 OUT OUTREF VALID
+xcore VDD VSS VDDD VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 C1 C2 C3 C4 OUT OUTREF
++ ph0 ph1 ph2 ph3 trk xfer rint sh hall_frontend_core
+xseq CLK RST_N ph0 ph1 ph2 ph3 trk xfer rint sh VALID VDDD VSS hall_seq
+
+* pin loads
+* they also keep the 1 kohm clock and reset drive from forming a picosecond
+* node that stalls the simulator at every edge
+xwclk CLK VSS cparasitic c=500f
+xwrst RST_N VSS cparasitic c=500f
+xwvalid VALID VSS cparasitic c=50f
+.ends hall_frontend
+
+* everything but the sequencer, which the whole-circuit benches replace by its rtl
+.subckt hall_frontend_core VDD VSS VDDD VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 C1 C2 C3 C4 OUT OUTREF
++ PH0 PH1 PH2 PH3 TRK XFER RINT SH
 
 * bias and references
 xbias VDD VSS ibuf iamp iavg iref hall_ibias
@@ -13,17 +28,50 @@ xamp VDD VSS inp inn OUTREF va TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 iamp hall_inamp
 xavg VDD VSS va OUTREF OUT iavg lva0 lva1 lva2 lva3 lref0 lref1 lref2 lref3
 + rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3 az th hall_avg
 
-* sequencing
-xseq CLK RST_N ph0 ph1 ph2 ph3 trk xfer rint sh VALID VDDD VSS hall_seq
-xdrv VDD VSS VDDD ph0 ph1 ph2 ph3 trk xfer rint sh ebh1 ebh2 ebh3 ebh4 ebl1 ebl2 ebl3 ebl4 esa esb
+* switch driver
+xdrv VDD VSS VDDD PH0 PH1 PH2 PH3 TRK XFER RINT SH ebh1 ebh2 ebh3 ebh4 ebl1 ebl2 ebl3 ebl4 esa esb
 + lva0 lva1 lva2 lva3 lref0 lref1 lref2 lref3 rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3 az th hall_drv
 
-* estimated wiring between blocks and pin loads
-* the pin loads also keep the 1 kohm clock and reset drive from forming a
-* picosecond node that stalls the simulator at every edge
-xwclk CLK VSS cparasitic c=500f
-xwrst RST_N VSS cparasitic c=500f
+* estimated wiring between blocks
 xwva va VSS cparasitic c=300f
 xwref OUTREF VSS cparasitic c=500f
 xwout OUT VSS cparasitic c=200f
-.ends hall_frontend
+xwph0 PH0 VSS cparasitic c=20f
+xwph1 PH1 VSS cparasitic c=20f
+xwph2 PH2 VSS cparasitic c=20f
+xwph3 PH3 VSS cparasitic c=20f
+xwtrk TRK VSS cparasitic c=20f
+xwxfer XFER VSS cparasitic c=20f
+xwrint RINT VSS cparasitic c=20f
+xwsh SH VSS cparasitic c=20f
+
+* switch enables from hall_drv, about 150 um each
+xwebh1 ebh1 VSS cparasitic c=30f
+xwebh2 ebh2 VSS cparasitic c=30f
+xwebh3 ebh3 VSS cparasitic c=30f
+xwebh4 ebh4 VSS cparasitic c=30f
+xwebl1 ebl1 VSS cparasitic c=30f
+xwebl2 ebl2 VSS cparasitic c=30f
+xwebl3 ebl3 VSS cparasitic c=30f
+xwebl4 ebl4 VSS cparasitic c=30f
+xwesa esa VSS cparasitic c=30f
+xwesb esb VSS cparasitic c=30f
+xwlva0 lva0 VSS cparasitic c=30f
+xwlva1 lva1 VSS cparasitic c=30f
+xwlva2 lva2 VSS cparasitic c=30f
+xwlva3 lva3 VSS cparasitic c=30f
+xwlref0 lref0 VSS cparasitic c=30f
+xwlref1 lref1 VSS cparasitic c=30f
+xwlref2 lref2 VSS cparasitic c=30f
+xwlref3 lref3 VSS cparasitic c=30f
+xwrref0 rref0 VSS cparasitic c=30f
+xwrref1 rref1 VSS cparasitic c=30f
+xwrref2 rref2 VSS cparasitic c=30f
+xwrref3 rref3 VSS cparasitic c=30f
+xwrsn0 rsn0 VSS cparasitic c=30f
+xwrsn1 rsn1 VSS cparasitic c=30f
+xwrsn2 rsn2 VSS cparasitic c=30f
+xwrsn3 rsn3 VSS cparasitic c=30f
+xwaz az VSS cparasitic c=30f
+xwth th VSS cparasitic c=30f
+.ends hall_frontend_core

@@ -105,15 +105,32 @@ Transient stall in frame 3
    +10 mT (165 us), which the field step at the frame boundary allows. The cause is not found.
 
 Sequencer in Icarus
-   The sequencer was also run as its RTL through ngspice's d_cosim to save CPU time. The
-   whole circuit took the same time, because the driver's edges and the switch transitions set
-   the time step, and the async reset never reached the RTL, since RST_N is low from t = 0 and
-   Icarus saw no falling edge. The kit-cell netlist was kept.
+   A first trial of the sequencer as its RTL through ngspice's d_cosim took the same CPU
+   time as the kit-cell netlist and left the flops unknown. RST_N is low from t = 0, so
+   Icarus saw no falling edge on the asynchronous reset, and ngspice had cut trtol to 1 for
+   the XSPICE devices. The wrapper ``bench/seq/hall_seq_cosim.sv`` now raises the reset for
+   1 ns at start, the decks set ``xtrtol=7``, and both bridges switch at half of VDDD with
+   no band between, because Icarus counts 0 to X and X to 1 as two edges.
 
 Transient stalls at clock edges
-   At ss_cold, ff_hot and several mismatch seeds the whole-circuit transient stops with
-   "timestep too small" on a clock edge, naming CLK, RST_N or a sequencer output. The lone
-   sequencer ran through with 1 pF on its clock pin and stalled with 10 fF. In a trial run of
-   mismatch seed 1, 2 pF more on the bench side of CLK and RST_N carried the run past the
-   edge where it had stopped. That change is not in the benches yet, so the rows that those
-   runs judge stand in the pending list.
+   With the kit-cell sequencer the whole-circuit transient stopped with "timestep too small"
+   on clock edges at ss_cold (85 us), ff_hot (35 us), five of ten mismatch seeds, every drift
+   run, the trim run and the fault run. The node that ngspice named (CLK, RST_N, a sequencer
+   output or pc1) and the time of the stop moved with every small change: wire loads on the
+   sequencer nets, ``cshunt``, the clock's edge and drive, 2 pF more on the clock pins. None
+   of those was a fix. Every stop came on an edge of the kit-cell sequencer, but no single
+   cause was isolated.
+   The whole-circuit benches (spin, drift, trim and the fault) now run the sequencer as its
+   RTL through d_cosim, with each output driven through an ``sg13g2_buf_1`` at VDDD, so
+   the level shifters in hall_drv still see a kit cell's edge and load. The kit-cell netlist
+   stays in the power-up bench, where VDDD is absent for the first 40 us. Every spin, drift
+   and trim run of the configuration then finishes (see the README's table). A drift trial
+   of an earlier d_cosim set-up, without the output buffers and sequencer wire loads, had
+   stopped at 95.06 us at tt and -40 C, 60 ns after a phase edge, naming pc1. The same case
+   runs through with the present set-up (gain 101.78), so no analog cause was isolated.
+   Nothing in the benches sets ``cshunt``.
+
+Drift in one deck
+   d_cosim's Icarus runs once a deck, so the second and third transients of a deck that
+   steps the temperature left the sequencer stopped. drift became a command bench,
+   ``bench/drift.py``, that runs one ngspice process a temperature.

@@ -111,3 +111,75 @@ configuration's benches in ``signoff/hall.toml``.
        first checked against 5 to 20 uA. Each ramp starts from 0 V with every node
        discharged, and a band never reached prints the whole window, so the row fails.
      - startup
+
+Review of the first landing
+---------------------------
+
+The first whole front end was run as CI runs it and its netlists and waveforms were read.
+Findings L1 to L8 each came with a failing case. Those still open stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - Whole-circuit transients stopped with "timestep too small" on clock edges at
+       ss_cold, ff_hot, five of ten seeds, every drift run, the trim run and the fault run.
+       The node named and the time of the stop moved with every small change.
+     - blocks 12 rows and the fault
+     - The whole-circuit benches run the sequencer as its RTL through d_cosim, each output
+       through a kit buffer at VDDD, and spin checks the phase sequence. drift runs one
+       ngspice process a temperature. The kit-cell netlist, now with a wire load on every
+       net, stays in the power-up bench.
+     - every spin, drift, trim and fault run of ``signoff run`` gives a value;
+       spin.phase_faults
+   * - L2
+     - CI took 46 minutes with most whole-circuit runs stopping early, and would need about
+       400 CPU-minutes with all of them finishing on the kit-cell sequencer.
+     - breaks the CI budget
+     - The RTL sequencer halves a spin run (about 5.7 CPU-minutes at tt). The trim search on
+       the model is not built yet, and spin is still above 3 CPU-minutes.
+     - CPU time table in the README; open
+   * - L3
+     - Supply rejection at 1 MHz is 28.8 dB at ss_hot. REF carries the ripple, since A6
+       no longer regulates at 1 MHz, and A3 does not pass it to VA.
+     - misses psrr_1mhz
+     - Open.
+     - psrr_1mhz
+   * - L4
+     - The noise bench's operating point comes from ngspice's transient fallback and leaves
+       the matrix open, and the stability bench rests on the same fallback.
+     - misses noise_100khz
+     - Open.
+     - noise_100khz
+   * - L5
+     - A5 has 59.8 degrees at ff_hot, and A0's loops close through resistor stand-ins for
+       the matrix and plate.
+     - misses phase_margin
+     - Open.
+     - phase_margin
+   * - L6
+     - While A5 holds, OUT carries spikes of +48 and -40 mV at ss_hot 0.3 us after falling
+       clock edges.
+     - weakens the output
+     - Open.
+     - none yet
+   * - L7
+     - 780 Ohm trim segments give 0.48 % a step, and the bypass resistances add, so code 31
+       is about +7.2 %.
+     - misses trim_law
+     - Open.
+     - trim_law, once the in-amp is drawn
+   * - L8
+     - A trim-segment fault can't fail sensitivity_trimmed, because the search picks another
+       code.
+     - the fault could not fail
+     - The second circuit fault becomes the REF divider tapped at half of VREF, which fails
+       the model's nonlinearity. It comes with the model.
+     - pending with the model

@@ -48,3 +48,10 @@ def test_unconnected_pin_fails():
     del broken["modules"]["hall_seq"]["cells"]["ff"]["connections"]["D"]
     with pytest.raises(ValueError):
         seq_netlist.netlist(broken, PINS, "hall_seq", "VDDD", "VSS")
+
+
+def test_every_inner_net_has_one_wire_load():
+    text = seq_netlist.netlist(design(), PINS, "hall_seq", "VDDD", "VSS", "clk", "sg13g2_buf_4")
+    loads = [line.split() for line in text.splitlines() if line.endswith("cparasitic c=2f")]
+    assert sorted(load[1] for load in loads) == ["ABC_N13", "CLK_BUF"]
+    assert all(load[2] == "VSS" for load in loads)

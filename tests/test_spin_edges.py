@@ -98,3 +98,38 @@ def test_reads_ngspice_header(tmp_path):
     path.write_text(" time v(clk) v(xfe.ebh1)\n 1e-6 0.0 3.3\n 2e-6 1.2 0.0\n")
     columns = spin_edges.read_table(path)
     assert columns["ebh1"] == [3.3, 0.0]
+
+
+def phase_table(order=(0, 1, 2, 3), frames=3):
+    """One-hot phases that follow order, a 10 us phase each from T_RUN, switching 50 ns after the edge."""
+    columns = {"time": [0.0]}
+    columns.update({f"ph{k}": [0.0] for k in range(4)})
+    for index in range(4 * frames):
+        for moment in (T_RUN + index * 10e-6 + 50e-9, T_RUN + (index + 1) * 10e-6):
+            columns["time"].append(moment)
+            for k in range(4):
+                columns[f"ph{k}"].append(VDDD if k == order[index % 4] else 0.0)
+    return columns
+
+
+def test_phases_in_order_have_no_fault():
+    assert spin_edges.phase_faults(phase_table(), T_RUN, VDDD) == 0
+
+
+def test_skipped_phase_counts_once_a_frame():
+    assert spin_edges.phase_faults(phase_table((0, 1, 2, 2)), T_RUN, VDDD) == 3
+
+
+def test_two_phases_at_once_is_a_fault():
+    columns = phase_table()
+    columns["ph1"] = [VDDD] * len(columns["time"])
+    assert spin_edges.phase_faults(columns, T_RUN, VDDD) == 9
+
+
+def test_missing_phase_or_short_run_fails():
+    columns = phase_table()
+    del columns["ph3"]
+    with pytest.raises(ValueError):
+        spin_edges.phase_faults(columns, T_RUN, VDDD)
+    with pytest.raises(ValueError):
+        spin_edges.phase_faults(phase_table(frames=2), T_RUN, VDDD)

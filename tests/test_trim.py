@@ -182,6 +182,7 @@ def test_deck_includes_the_circuit_and_sets_the_code(tmp_path):
     netlist = tmp_path / "cells.spice"
     deck = hall_trim.deck_text(7, 0.95, [header, netlist, hall_trim.TOP])
     lines = deck.splitlines()
+    assert lines.index(hall_trim.INSTANCE) == lines.index(f'.include "{hall_trim.FIXTURE}"') + 1
     assert not lines[0].startswith((".", "*"))
 
     includes = re.findall(r'^\.include "(.*)"$', deck, flags=re.M)
@@ -197,7 +198,7 @@ def test_deck_includes_the_circuit_and_sets_the_code(tmp_path):
 def test_standin_deck_runs_in_ngspice(tmp_path, code):
     hall_trim.write_spiceinit(tmp_path)
     deck = tmp_path / "standin.sp"
-    deck.write_text(hall_trim.deck_text(code, 0.95, [], CASES / "trim_standin.inc"))
+    deck.write_text(hall_trim.deck_text(code, 0.95, [], CASES / "trim_standin.inc", instance=""))
     values = hall_trim.run_ngspice(deck)
     sens = hall_trim.sensitivity(values["trim_out_neg"], values["trim_out_pos"])
     assert sens == pytest.approx(8.16 * 0.95 * (1 + 0.005 * (code - 16)), rel=1e-5)
@@ -206,7 +207,7 @@ def test_standin_deck_runs_in_ngspice(tmp_path, code):
 def test_standin_deck_without_output_fails_in_ngspice(tmp_path):
     hall_trim.write_spiceinit(tmp_path)
     deck = tmp_path / "open.sp"
-    deck.write_text(hall_trim.deck_text(16, 1.0, [], CASES / "trim_standin_open.inc"))
+    deck.write_text(hall_trim.deck_text(16, 1.0, [], CASES / "trim_standin_open.inc", instance=""))
     with pytest.raises(TrimError):
         hall_trim.run_ngspice(deck)
 

@@ -1,16 +1,15 @@
 #!/usr/bin/env python3
 import math
 import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / "cells" / "hall_frontend.spice"
-FIXTURE = ROOT / "bench" / "frontend_tb.inc"
-PLATE_OSDI = ROOT / "build" / "plate" / "hall_plate.osdi"
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import frontend_run  # noqa: E402
+from frontend_run import FIXTURE, INSTANCE, OPTIONS, PLATE_OSDI, TOP, osdi_files, write_spiceinit  # noqa: E402, F401
+from frontend_run import RunError as TrimError  # noqa: E402
 
 TARGET_MV_PER_MT = 8.16
 FIELD_MT = 10.0
@@ -24,12 +23,6 @@ READ_FROM = 12e-6
 READ_TO = 18e-6
 
 NAMES = ("trim_out_neg", "trim_out_pos")
-FATAL = re.compile(r"^\s*error\b|failed!|simulation\(s\) aborted|timestep too small",
-                   re.IGNORECASE | re.MULTILINE)
-
-
-class TrimError(Exception):
-    pass
 
 
 def sensitivity(out_neg, out_pos, field_mt=FIELD_MT):
@@ -104,7 +97,7 @@ vb b 0 pwl(0 {-FIELD_MT:g} {{t_run+t_frame+0.5u}} {-FIELD_MT:g} {{t_run+t_frame+
 
 .csparam t_run={{t_run}}
 .csparam t_frame={{t_frame}}
-.options method=gear reltol=1e-4
+{OPTIONS}
 
 .control
 let neg_from = t_run + t_frame + {READ_FROM:g}
@@ -126,84 +119,35 @@ echo "trim_out_pos = $&out_pos"
 """
 
 
-def deck_text(code, plate_gain, circuit, fixture=FIXTURE):
-    lines = [f"trim: whole front end at code {code}, plate_gain {plate_gain:g}, "
-             f"field -{FIELD_MT:g} then +{FIELD_MT:g} mT"]
-    lines += [f'.include "{Path(path).resolve()}"' for path in circuit]
-    lines.append(f".param trim_code={code} plate_gain={plate_gain:g} supply_start=0 run=1")
-    lines.append(".param ripple=0 sense=0 t_ripple=1 t_sense=1")
-    lines.append(f'.include "{Path(fixture).resolve()}"')
-    return "\n".join(lines) + "\n\n" + stimulus()
-
-
-def osdi_files():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    files = sorted(kit.glob("*.osdi"))
-    if not files:
-        raise TrimError(f"no kit OSDI models in {kit}")
-    if not PLATE_OSDI.exists():
-        raise TrimError(f"{PLATE_OSDI} is missing: run make first")
-    return files + [PLATE_OSDI]
-
-
-def write_spiceinit(folder, osdi=()):
-    lines = ["set num_threads=1"] + [f"osdi '{path}'" for path in osdi]
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+def deck_text(code, plate_gain, circuit, fixture=FIXTURE, instance=INSTANCE):
+    title = (f"trim: whole front end at code {code}, plate_gain {plate_gain:g}, "
+             f"field -{FIELD_MT:g} then +{FIELD_MT:g} mT")
+    params = [f".param trim_code={code} plate_gain={plate_gain:g} supply_start=0 run=1",
+              ".param ripple=0 sense=0 t_ripple=1 t_sense=1"]
+    return frontend_run.deck_text(title, circuit, params, stimulus(), fixture, instance)
 
 
 def parse_output(text, names=NAMES):
-    fatal = FATAL.search(text)
-    if fatal:
-        line = text[text.rfind("\n", 0, fatal.start()) + 1:].split("\n", 1)[0].strip()
-        raise TrimError(f"ngspice reported: {line}")
-
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name} = (.*)$", text, flags=re.MULTILINE)
-        if len(found) != 1:
-            raise TrimError(f"{name} printed {len(found)} times, expected once")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise TrimError(f"{name} is not a number: {found[0]!r}") from None
-        if not math.isfinite(value):
-            raise TrimError(f"{name} is not finite: {found[0]!r}")
-        values[name] = value
-    return values
+    return frontend_run.parse_output(text, names)
 
 
 def run_ngspice(deck):
-    """Run one deck in batch mode in its own folder and return its measured values."""
-    deck = Path(deck)
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                    stdout=handle, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise TrimError(f"ngspice did not start: {error}") from None
-    if result.returncode != 0:
-        raise TrimError(f"ngspice exited with {result.returncode}, see {log}")
-    try:
-        return parse_output(log.read_text(errors="replace"))
-    except TrimError as error:
-        raise TrimError(f"{error} (see {log})") from None
+    return frontend_run.run_ngspice(deck, NAMES)
 
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"error: {missing.args[0]} is not set", file=sys.stderr)
+        header, netlist, folder = frontend_run.signoff_paths()
+        circuit = frontend_run.circuit(folder, header, netlist)
+    except TrimError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
     plate_gain = float(os.environ.get("SIGNOFF_PLATE_GAIN", "1.0"))
     runs = []
 
     def measure(code):
         deck = folder / f"trim_code{code}.sp"
-        deck.write_text(deck_text(code, plate_gain, [header, netlist, TOP]))
+        deck.write_text(deck_text(code, plate_gain, circuit))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         values = run_ngspice(deck)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Electronic gain at -40, 25 and 125 C from one frame pair at -10 and +10 mT, one ngspice run a temperature."""
+import resource
+import sys
+
+import frontend_run
+from frontend_run import OPTIONS, RunError
+
+TEMPERATURES = (("cold", -40), ("room", 25), ("hot", 125))
+FIELD_MT = 10.0
+PLATE_UV_PER_MT = 81.6
+NAMES = ("drift_out_low", "drift_out_high")
+
+BODY = f"""\
+* -{FIELD_MT:g} mT for frame 0, +{FIELD_MT:g} mT from frame 1
+vb b 0 pwl(0 {-FIELD_MT:g} {{t_run+t_frame+0.5u}} {-FIELD_MT:g} {{t_run+t_frame+0.6u}} {FIELD_MT:g})
+
+.csparam t_run={{t_run}}
+{OPTIONS}
+
+.control
+option temp = {{temp}}
+save v(out) v(outref)
+tran 50n 121u 0 500n uic
+
+* held output of frames 0 and 1, read in the next frame while a5 holds
+let us = 1e-6
+let low_from = t_run + 62*us
+let low_to = t_run + 78*us
+let high_from = t_run + 91*us
+let high_to = t_run + 95*us
+let dout = v(out) - v(outref)
+meas tran out_low avg dout from=$&low_from to=$&low_to
+meas tran out_high avg dout from=$&high_from to=$&high_to
+echo "drift_out_low = $&out_low"
+echo "drift_out_high = $&out_high"
+.endc
+.end
+"""
+
+
+def gain(out_low, out_high, field_mt=FIELD_MT):
+    """Chain gain from the plate terminals, from the held outputs at -field_mt and +field_mt in volts."""
+    value = (out_high - out_low) / (2 * field_mt * PLATE_UV_PER_MT * 1e-6)
+    if not value > 0:
+        raise RunError(f"gain {value:.5g} is not positive: field or output swapped")
+    return value
+
+
+def drift_pct(gains):
+    """Largest abs(G(T)/G(25 C) - 1) in percent, with each end's figure."""
+    missing = [name for name, _ in TEMPERATURES if name not in gains]
+    if missing:
+        raise RunError(f"no gain at {', '.join(missing)}")
+    ends = {name: abs(gains[name] / gains["room"] - 1) * 100 for name in ("cold", "hot")}
+    return max(ends.values()), ends
+
+
+def deck_text(temp, circuit):
+    params = [".param trim_code=16 plate_gain=1.0 supply_start=0 run=1",
+              ".param ripple=0 sense=0 t_ripple=1 t_sense=1"]
+    title = f"drift: whole front end at {temp} C, field -{FIELD_MT:g} then +{FIELD_MT:g} mT"
+    return frontend_run.deck_text(title, circuit, params, BODY.replace("{temp}", str(temp)))
+
+
+def main():
+    try:
+        header, netlist, folder = frontend_run.signoff_paths()
+        circuit = frontend_run.circuit(folder, header, netlist)
+        frontend_run.write_spiceinit(folder, frontend_run.osdi_files())
+        gains = {}
+        for name, temp in TEMPERATURES:
+            deck = folder / f"drift_{name}.sp"
+            deck.write_text(deck_text(temp, circuit))
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            values = frontend_run.run_ngspice(deck, NAMES)
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            gains[name] = gain(values["drift_out_low"], values["drift_out_high"])
+            print(f"gain_{name} = {gains[name]:.5f}")
+            print(f"cpu_s_{name} = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}",
+                  flush=True)
+        worst, ends = drift_pct(gains)
+    except RunError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in ends.items():
+        print(f"drift_{name}_pct = {value:.4f}")
+    print(f"gain_drift_pct = {worst:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,12 @@
+* the front end with its sequencer as rtl through d_cosim, ports as hall_frontend
+.include ../cells/hall_frontend.spice
+.include seq/hall_seq_rtl.inc
+
+.subckt hall_frontend_rtl VDD VSS VDDD VREF CLK RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 C1 C2 C3 C4 OUT OUTREF VALID
+xcore VDD VSS VDDD VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 C1 C2 C3 C4 OUT OUTREF
++ ph0 ph1 ph2 ph3 trk xfer rint sh hall_frontend_core
+xseq CLK RST_N ph0 ph1 ph2 ph3 trk xfer rint sh VALID VDDD VSS hall_seq_rtl
+xwclk CLK VSS cparasitic c=500f
+xwrst RST_N VSS cparasitic c=500f
+xwvalid VALID VSS cparasitic c=50f
+.ends hall_frontend_rtl

@@ -1,0 +1,115 @@
+"""Whole-circuit decks and their ngspice runs, for the command benches."""
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "hall_frontend.spice"
+SEQUENCER = ROOT / "bench" / "seq" / "hall_seq_rtl.inc"
+WRAPPER = ROOT / "bench" / "frontend_rtl.inc"
+FIXTURE = ROOT / "bench" / "frontend_tb.inc"
+PLATE_OSDI = ROOT / "build" / "plate" / "hall_plate.osdi"
+SEQUENCER_VVP = ROOT / "build" / "seq" / "hall_seq.vvp"
+
+INSTANCE = ("xfe vdd 0 vddd vref clk rst_n trim0 trim1 trim2 trim3 trim4 c1 c2 c3 c4 "
+            "out outref valid hall_frontend_rtl")
+OPTIONS = ".options method=gear reltol=1e-4 xtrtol=7"
+
+FATAL = re.compile(r"^\s*error\b|failed!|simulation\(s\) aborted|timestep too small",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+class RunError(Exception):
+    pass
+
+
+def circuit(folder, header, netlist):
+    """Files that a deck in folder includes for the whole front end with its rtl sequencer."""
+    if not SEQUENCER_VVP.exists():
+        raise RunError(f"{SEQUENCER_VVP} is missing: run make first")
+
+    # ngspice lowers the case of a path in sim_args, so the compiled sequencer
+    # is linked into the run folder and named from there
+    folder = Path(folder)
+    link = folder / SEQUENCER_VVP.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(SEQUENCER_VVP)
+    local = folder / SEQUENCER.name
+    local.write_text(SEQUENCER.read_text().replace(f"$ROOT/build/seq/{SEQUENCER_VVP.name}",
+                                                    f"./{SEQUENCER_VVP.name}"))
+    return [Path(header), Path(netlist), TOP, local, WRAPPER]
+
+
+def deck_text(title, circuit_files, params, body, fixture=FIXTURE, instance=INSTANCE):
+    lines = [title]
+    lines += [f'.include "{Path(path).resolve()}"' for path in circuit_files]
+    lines += params
+    lines.append(f'.include "{Path(fixture).resolve()}"')
+    if instance:
+        lines.append(instance)
+    return "\n".join(lines) + "\n\n" + body
+
+
+def osdi_files():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    files = sorted(kit.glob("*.osdi"))
+    if not files:
+        raise RunError(f"no kit OSDI models in {kit}")
+    if not PLATE_OSDI.exists():
+        raise RunError(f"{PLATE_OSDI} is missing: run make first")
+    return files + [PLATE_OSDI]
+
+
+def write_spiceinit(folder, osdi=()):
+    lines = ["set num_threads=1", "set norefvalue"] + [f"osdi '{path}'" for path in osdi]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def parse_output(text, names):
+    fatal = FATAL.search(text)
+    if fatal:
+        line = text[text.rfind("\n", 0, fatal.start()) + 1:].split("\n", 1)[0].strip()
+        raise RunError(f"ngspice reported: {line}")
+
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (.*)$", text, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise RunError(f"{name} printed {len(found)} times, expected once")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise RunError(f"{name} is not a number: {found[0]!r}") from None
+        if not math.isfinite(value):
+            raise RunError(f"{name} is not finite: {found[0]!r}")
+        values[name] = value
+    return values
+
+
+def run_ngspice(deck, names):
+    """Run one deck in batch mode in its own folder and return the named values it printed."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise RunError(f"ngspice did not start: {error}") from None
+    if result.returncode != 0:
+        raise RunError(f"ngspice exited with {result.returncode}, see {log}")
+    try:
+        return parse_output(log.read_text(errors="replace"), names)
+    except RunError as error:
+        raise RunError(f"{error} (see {log})") from None
+
+
+def signoff_paths():
+    """Header, netlist and run folder that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]))
+    except KeyError as missing:
+        raise RunError(f"{missing.args[0]} is not set") from None

@@ -70,13 +70,12 @@ def main():
         frontend_run.write_spiceinit(folder, frontend_run.osdi_files())
         gains = {}
         for name, temp in TEMPERATURES:
-            deck = folder / f"drift_{name}.sp"
-            deck.write_text(deck_text(temp, circuit))
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
-            values = frontend_run.run_ngspice(deck, NAMES)
+            values, retries = frontend_run.run_deck(folder, f"drift_{name}", deck_text(temp, circuit), NAMES)
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
             gains[name] = gain(values["drift_out_low"], values["drift_out_high"])
             print(f"gain_{name} = {gains[name]:.5f}")
+            print(f"retries_{name} = {retries}")
             print(f"cpu_s_{name} = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}",
                   flush=True)
         worst, ends = drift_pct(gains)

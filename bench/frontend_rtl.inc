@@ -1,6 +1,5 @@
-* the front end with its sequencer as rtl through d_cosim, ports as hall_frontend
-.include ../cells/hall_frontend.spice
-.include seq/hall_seq_rtl.inc
+* the front end with its sequencer as rtl through d_cosim, ports as hall_frontend.
+* it needs cells/hall_frontend.spice and bench/seq/hall_seq_rtl.inc
 
 .subckt hall_frontend_rtl VDD VSS VDDD VREF CLK RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 C1 C2 C3 C4 OUT OUTREF VALID
 xcore VDD VSS VDDD VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 C1 C2 C3 C4 OUT OUTREF

@@ -17,6 +17,11 @@ INSTANCE = ("xfe vdd 0 vddd vref clk rst_n trim0 trim1 trim2 trim3 trim4 c1 c2 c
             "out outref valid hall_frontend_rtl")
 OPTIONS = ".options method=gear reltol=1e-4 xtrtol=7"
 
+# now and then ngspice stops with "timestep too small" on a switching edge, and any
+# change to the matrix, however small, moves or removes the stop. a stopped run is
+# repeated with 1 aF, then 10 aF, on every node, a thousandth of any drawn net
+RETRY_OPTIONS = (".options cshunt=1e-18", ".options cshunt=1e-17")
+
 FATAL = re.compile(r"^\s*error\b|failed!|simulation\(s\) aborted|timestep too small",
                    re.IGNORECASE | re.MULTILINE)
 
@@ -98,12 +103,39 @@ def run_ngspice(deck, names):
                                     stdout=handle, stderr=subprocess.STDOUT)
         except OSError as error:
             raise RunError(f"ngspice did not start: {error}") from None
-    if result.returncode != 0:
-        raise RunError(f"ngspice exited with {result.returncode}, see {log}")
     try:
-        return parse_output(log.read_text(errors="replace"), names)
+        values = parse_output(log.read_text(errors="replace"), names)
     except RunError as error:
         raise RunError(f"{error} (see {log})") from None
+    if result.returncode != 0:
+        raise RunError(f"ngspice exited with {result.returncode}, see {log}")
+    return values
+
+
+def with_options(text, line):
+    """The deck with one more options line ahead of its control section."""
+    if not line:
+        return text
+    lines = text.split("\n")
+    starts = [index for index, one in enumerate(lines) if one.strip().lower().startswith(".control")]
+    if not starts:
+        raise RunError("the deck has no .control section")
+    return "\n".join(lines[:starts[0]] + [line] + lines[starts[0]:])
+
+
+def run_deck(folder, name, text, names, retries=RETRY_OPTIONS):
+    """Write and run a deck, again with each of retries while it stops on its time step.
+
+    Returns the named values and the number of repeats."""
+    attempts = ("",) + tuple(retries)
+    for index, extra in enumerate(attempts):
+        deck = Path(folder) / (f"{name}.sp" if index == 0 else f"{name}_retry{index}.sp")
+        deck.write_text(with_options(text, extra))
+        try:
+            return run_ngspice(deck, names), index
+        except RunError as error:
+            if "timestep too small" not in str(error).lower() or index == len(attempts) - 1:
+                raise
 
 
 def signoff_paths():

@@ -1,9 +1,8 @@
-#!/usr/bin/env python3
-"""Switch ordering of one frame from the spin bench's enable waveforms."""
-import argparse
-import os
-import sys
+"""Switch ordering and phase sequence from the spin bench's enable waveforms."""
 from pathlib import Path
+
+# first running clock edge of the bench, where phase 0 of frame 0 starts
+T_RUN = 25e-6
 
 # offsets in us from the start of the run, frame 1
 RISING = [
@@ -113,25 +112,3 @@ def ordering(columns, t_run, vdd, vddd):
         closed = [when(name, True, edge) for name in closing]
         gaps.append(min(closed) - max(opened))
     return min(gaps) * 1e9, min(delays) * 1e9, min(orders) * 1e9
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("table", nargs="?",
-                        default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "spin_edges.txt"))
-    parser.add_argument("--t-run", type=float, default=25e-6)
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--vddd", type=float, default=os.environ.get("SIGNOFF_VDDD"))
-    args = parser.parse_args()
-    if args.vdd is None or args.vddd is None:
-        parser.error("supply levels unknown: give --vdd and --vddd or run under signoff")
-    columns = read_table(args.table)
-    gap, delay, order = ordering(columns, args.t_run, args.vdd, args.vddd)
-    print(f"phase_faults = {phase_faults(columns, args.t_run, args.vddd)}")
-    print(f"min_gap_ns = {gap:.3f}")
-    print(f"matrix_delay_ns = {delay:.3f}")
-    print(f"plate_order_ns = {order:.3f}")
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -118,17 +118,36 @@ Transient stalls at clock edges
    run, the trim run and the fault run. The node that ngspice named (CLK, RST_N, a sequencer
    output or pc1) and the time of the stop moved with every small change: wire loads on the
    sequencer nets, ``cshunt``, the clock's edge and drive, 2 pF more on the clock pins. None
-   of those was a fix. Every stop came on an edge of the kit-cell sequencer, but no single
-   cause was isolated.
-   The whole-circuit benches (spin, drift, trim and the fault) now run the sequencer as its
-   RTL through d_cosim, with each output driven through an ``sg13g2_buf_1`` at VDDD, so
-   the level shifters in hall_drv still see a kit cell's edge and load. The kit-cell netlist
-   stays in the power-up bench, where VDDD is absent for the first 40 us. Every spin, drift
-   and trim run of the configuration then finishes (see the README's table). A drift trial
-   of an earlier d_cosim set-up, without the output buffers and sequencer wire loads, had
-   stopped at 95.06 us at tt and -40 C, 60 ns after a phase edge, naming pc1. The same case
-   runs through with the present set-up (gain 101.78), so no analog cause was isolated.
-   Nothing in the benches sets ``cshunt``.
+   of those was a fix. The whole-circuit benches now run the sequencer as its RTL through
+   d_cosim, with each output driven through an ``sg13g2_buf_1`` at VDDD, so the level
+   shifters in hall_drv still see a kit cell's edge and load. The kit-cell netlist stays in
+   the power-up, psrr and noise benches.
+
+Transient stalls on analog edges
+   With the RTL sequencer about one whole-circuit run in twenty still stopped, always a few
+   tens of nanoseconds after a clock edge where hall_drv moves a matrix or averager switch
+   (the C_S2 transfer switch 157 ns after the falling edge of phase 2, or the matrix 60 to
+   72 ns after a rising edge), with pc1 named. Mismatch seed 9 stopped at 130.157 us and,
+   once the enable nets had their wire loads, the typical run at 55.072 us. pc1 is the first
+   node of the deck that is not held by a source, so its name says little. The stop is not
+   tied to one block. 1 aF on every node of any one block (the averager, the in-amp, the
+   driver, the matrix and bias blocks, the top level, or the bench) carried the typical case
+   through, and so did ``cshunt=1e-18``, ``cshunt=1e-15`` and ``rshunt=1e12``. On the same
+   case ``gmin=1e-15`` stopped at the same time and the trapezoidal method at 2.2 us. On
+   seed 9, ``cshunt=1e-15`` ran through, while ``itl4=50`` and 1 fF or 0.3 pF on the plate
+   contacts stopped at the same 130.157 us. Even a stop and resume of the typical transient
+   at 55.04 us, with zero-valued capacitors added and nothing else changed, carried it
+   through. The stop is thus a numerical trap of the Newton iteration
+   at a switching edge, and no circuit cause was isolated. The whole-circuit benches
+   (``bench/frontend_run.py``) repeat a run that stops on its time step with 1 aF and then
+   10 aF on every node (``cshunt``), which is a thousandth of any drawn net, and print the
+   number of repeats. A run that stops three times fails. On mismatch seed 1, which runs
+   through without a repeat, 1 aF on every node moved the sensitivity by 0.00001 mV/mT and
+   the offset by 0.0003 uV.
+
+Enable nets without wire load
+   The 28 switch enables between hall_drv and the matrix and averager had no estimated wire
+   load. Each now carries 30 fF, for about 150 um of wiring.
 
 Drift in one deck
    d_cosim's Icarus runs once a deck, so the second and third transients of a deck that

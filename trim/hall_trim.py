@@ -146,10 +146,8 @@ def main():
     runs = []
 
     def measure(code):
-        deck = folder / f"trim_code{code}.sp"
-        deck.write_text(deck_text(code, plate_gain, circuit))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        values = run_ngspice(deck)
+        values, retries = frontend_run.run_deck(folder, f"trim_code{code}", deck_text(code, plate_gain, circuit), NAMES)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
@@ -158,6 +156,7 @@ def main():
         print(f"run{index}_code = {code}")
         print(f"run{index}_out_neg_mv = {values['trim_out_neg'] * 1e3:.5f}")
         print(f"run{index}_out_pos_mv = {values['trim_out_pos'] * 1e3:.5f}")
+        print(f"run{index}_retries = {retries}")
         print(f"run{index}_cpu_s = {cpu:.1f}", flush=True)
         sens = sensitivity(values["trim_out_neg"], values["trim_out_pos"])
         print(f"run{index}_sens_mv_per_mt = {sens:.5f}", flush=True)

@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""Whole front end from reset: two frames at 0 mT and one at +10 mT, averaged output and switch ordering."""
+import os
+import resource
+import sys
+
+import frontend_run
+import spin_edges
+from frontend_run import OPTIONS, RunError
+
+FIELD_MT = 10.0
+PLATE_UV_PER_MT = 81.6
+NAMES = ("spin_out_f0", "spin_out_f1", "spin_out_f2", "spin_valid", "spin_isupply", "spin_iplate")
+ENABLES = ("ebh1 ebh2 ebh3 ebh4 ebl1 ebl2 ebl3 ebl4 esa esb az th "
+           "lva0 lva1 lva2 lva3 lref0 lref1 lref2 lref3 rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3").split()
+
+BODY = f"""\
+* field steps at the start of frame 2
+vb b 0 pwl(0 0 {{t_run+2*t_frame+0.5u}} 0 {{t_run+2*t_frame+0.6u}} {FIELD_MT:g})
+
+.csparam t_run={{t_run}}
+{OPTIONS}
+
+.control
+save v(out) v(outref) v(valid) v(clk) v(b) v(xfe.xcore.va) v(xfe.xcore.bh) v(xfe.xcore.bhs)
++ i(vdd) i(vddd) i(vc1) i(vc2) i(vc3) i(vc4) v(xfe.ph0) v(xfe.ph1) v(xfe.ph2) v(xfe.ph3)
++ {" ".join(f"v(xfe.xcore.{name})" for name in ENABLES)}
+tran 50n 165u 0 500n uic
+
+* held output of frames 0 to 2, read in the next frame while a5 holds. the field
+* steps at the frame boundary, so frame 2 is a whole frame at +10 mT
+let us = 1e-6
+let w0a = t_run + 62*us
+let w0b = t_run + 78*us
+let w1a = t_run + 102*us
+let w1b = t_run + 118*us
+let w2a = t_run + 131*us
+let w2b = t_run + 139*us
+let isa = t_run + 80*us
+let isb = t_run + 120*us
+let dout = v(out) - v(outref)
+meas tran out_f0 avg dout from=$&w0a to=$&w0b
+meas tran out_f1 avg dout from=$&w1a to=$&w1b
+meas tran out_f2 avg dout from=$&w2a to=$&w2b
+meas tran valid_end find v(valid) at=$&w2b
+
+* supply current over frame 1, and the plate current that is taken from it
+let iplate = (abs(i(vc1)) + abs(i(vc2)) + abs(i(vc3)) + abs(i(vc4))) / 2
+let isupply = -i(vdd) - i(vddd)
+meas tran isup avg isupply from=$&isa to=$&isb
+meas tran iplt avg iplate from=$&isa to=$&isb
+echo "spin_out_f0 = $&out_f0"
+echo "spin_out_f1 = $&out_f1"
+echo "spin_out_f2 = $&out_f2"
+echo "spin_valid = $&valid_end"
+echo "spin_isupply = $&isup"
+echo "spin_iplate = $&iplt"
+
+* enables and phases for the ordering check, and the waveforms to read
+set wr_singlescale
+set wr_vecnames
+wrdata spin_edges.txt v(clk) v(xfe.ph0) v(xfe.ph1) v(xfe.ph2) v(xfe.ph3)
++ {" ".join(f"v(xfe.xcore.{name})" for name in ENABLES)}
+wrdata spin_waves.txt v(clk) v(b) v(out) v(outref) v(xfe.xcore.va) v(xfe.xcore.bh) v(xfe.xcore.bhs)
+.endc
+.end
+"""
+
+
+def figures(values, field_mt=FIELD_MT):
+    """Rows of the run from the held outputs (V) of frames 0 to 2 and the currents (A) over frame 1."""
+    try:
+        step = values["spin_out_f2"] - values["spin_out_f1"]
+        gain = step / (field_mt * PLATE_UV_PER_MT * 1e-6)
+        if not gain > 0:
+            raise RunError(f"chain gain {gain:.5g} is not positive: field or output swapped")
+        return {
+            "out_0mt_mv": values["spin_out_f1"] * 1e3,
+            "out_10mt_mv": values["spin_out_f2"] * 1e3,
+            "first_0mt_mv": values["spin_out_f0"] * 1e3,
+            "chain_gain": gain,
+            "sens_mv_per_mt": step / field_mt * 1e3,
+            "offset_uv": abs(values["spin_out_f1"]) / gain * 1e6,
+            "idd_ma": (values["spin_isupply"] - values["spin_iplate"]) * 1e3,
+            "plate_ma": values["spin_iplate"] * 1e3,
+            "valid_v": values["spin_valid"],
+        }
+    except KeyError as missing:
+        raise RunError(f"{missing.args[0]} was not measured") from None
+
+
+def deck_text(circuit):
+    params = [".param trim_code=16 plate_gain=1.0 supply_start=0 run=1",
+              ".param ripple=0 sense=0 t_ripple=1 t_sense=1"]
+    return frontend_run.deck_text("spin: whole front end from reset, two frames at 0 mT and one at +10 mT",
+                                  circuit, params, BODY)
+
+
+def main():
+    try:
+        header, netlist, folder = frontend_run.signoff_paths()
+        vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+    except (RunError, KeyError, ValueError) as error:
+        print(f"error: supply levels or signoff paths missing: {error}", file=sys.stderr)
+        return 2
+    try:
+        circuit = frontend_run.circuit(folder, header, netlist)
+        frontend_run.write_spiceinit(folder, frontend_run.osdi_files())
+        values, retries = frontend_run.run_deck(folder, "spin", deck_text(circuit), NAMES)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        rows = figures(values)
+        columns = spin_edges.read_table(folder / "spin_edges.txt")
+        gap, delay, order = spin_edges.ordering(columns, spin_edges.T_RUN, vdd, vddd)
+        faults = spin_edges.phase_faults(columns, spin_edges.T_RUN, vddd)
+    except (RunError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in rows.items():
+        print(f"{name} = {value:.6g}")
+    print(f"min_gap_ns = {gap:.3f}")
+    print(f"matrix_delay_ns = {delay:.3f}")
+    print(f"plate_order_ns = {order:.3f}")
+    print(f"phase_faults = {faults}")
+    print(f"retries = {retries}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

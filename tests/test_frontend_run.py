@@ -1,0 +1,74 @@
+import os
+import sys
+
+import pytest
+
+import frontend_run
+from frontend_run import RunError
+
+STUB = """#!{python}
+import sys
+deck = open(sys.argv[-1]).read()
+if "{cure}" not in deck:
+    print("doAnalyses: TRAN:  Timestep too small; time = 5.5e-05, timestep = 6.25e-19")
+    print("tran simulation(s) aborted")
+    sys.exit(1)
+print("value_a = 1.5")
+"""
+
+DECK = "title\nr1 a 0 1k\n.control\necho \"value_a = 1.5\"\n.endc\n.end\n"
+
+
+@pytest.fixture
+def stub(tmp_path, monkeypatch):
+    def make(cure):
+        folder = tmp_path / "bin"
+        folder.mkdir(exist_ok=True)
+        path = folder / "ngspice"
+        path.write_text(STUB.format(python=sys.executable, cure=cure))
+        path.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+        run = tmp_path / "run"
+        run.mkdir(exist_ok=True)
+        return run
+    return make
+
+
+def test_options_go_ahead_of_the_control_section():
+    text = frontend_run.with_options(DECK, ".options cshunt=1e-18")
+    lines = text.split("\n")
+    assert lines.index(".options cshunt=1e-18") == lines.index(".control") - 1
+    assert frontend_run.with_options(DECK, "") == DECK
+    with pytest.raises(RunError):
+        frontend_run.with_options("title\nr1 a 0 1k\n.end\n", ".options cshunt=1e-18")
+
+
+def test_clean_run_is_not_repeated(stub):
+    folder = stub("title")
+    values, retries = frontend_run.run_deck(folder, "case", DECK, ["value_a"])
+    assert values == {"value_a": 1.5}
+    assert retries == 0
+    assert sorted(path.name for path in folder.glob("*.sp")) == ["case.sp"]
+
+
+def test_stopped_run_is_repeated_with_a_shunt(stub):
+    folder = stub("cshunt=1e-17")
+    values, retries = frontend_run.run_deck(folder, "case", DECK, ["value_a"])
+    assert values == {"value_a": 1.5}
+    assert retries == 2
+    assert "cshunt=1e-17" in (folder / "case_retry2.sp").read_text()
+    assert "cshunt" not in (folder / "case.sp").read_text()
+
+
+def test_run_that_always_stops_fails(stub):
+    folder = stub("never in the deck")
+    with pytest.raises(RunError, match="(?i)timestep too small"):
+        frontend_run.run_deck(folder, "case", DECK, ["value_a"])
+    assert len(list(folder.glob("*.sp"))) == 1 + len(frontend_run.RETRY_OPTIONS)
+
+
+def test_other_failures_are_not_repeated(stub):
+    folder = stub("title")
+    with pytest.raises(RunError):
+        frontend_run.run_deck(folder, "case", DECK, ["value_b"])
+    assert len(list(folder.glob("*.sp"))) == 1

@@ -85,16 +85,28 @@ SIGNOFF OPEN.
 
 | path | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, and the top `hall_frontend` |
+| `cells/` | one SPICE subcircuit a block, the top `hall_frontend` and `hall_frontend_core`, which is the top less its sequencer |
 | `rtl/hall_seq.sv` | four-phase sequencer |
-| `bench/` | ngspice testbenches of the configuration, the plate model and block testbenches |
+| `bench/` | ngspice testbenches of the configuration, the drift command, the plate model and block testbenches |
+| `bench/seq/` | the sequencer's d_cosim wrapper for the whole-circuit transients |
 | `trim/hall_trim.py` | gain-trim procedure |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | design review and design notes |
 
-The sequencer runs in the transistor benches as its Yosys netlist of sg13g2 standard cells,
-built by `make` (`scripts/seq_synth.ys` and `scripts/seq_netlist.py`), with a clock buffer
-ahead of the flops.
+## Sequencer in the benches
+
+The whole-circuit transients (spin, drift, trim and the planted fault) run the sequencer as
+its RTL in Icarus Verilog through ngspice's d_cosim (`bench/frontend_rtl.inc` and
+`bench/seq/`). Each output reaches hall_drv through an sg13g2_buf_1 at VDDD, so the level
+shifters see a kit cell's edge. The plan's rule allows this for a spin above 3 CPU-minutes at
+tt, and with the kit-cell netlist the transient also stopped on clock edges at several corners
+and seeds (see the design notes). spin checks the phase sequence over its first three frames
+(the row phase_sequence).
+
+The Yosys netlist of sg13g2 standard cells, built by `make` (`scripts/seq_synth.ys` and
+`scripts/seq_netlist.py`) with a clock buffer ahead of the flops and an estimated 2 fF on each
+inner net, is simulated where the supply sequence or the held state matters: the power-up
+bench, where VDDD is absent for the first 40 us, and the psrr and noise benches in reset.
 
 ## Averager
 

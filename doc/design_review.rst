@@ -143,8 +143,9 @@ Findings L1 to L8 each came with a failing case. Those still open stand in
      - CI took 46 minutes with most whole-circuit runs stopping early, and would need about
        400 CPU-minutes with all of them finishing on the kit-cell sequencer.
      - breaks the CI budget
-     - The RTL sequencer halves a spin run (about 5.7 CPU-minutes at tt). The trim search on
-       the model is not built yet, and spin is still above 3 CPU-minutes.
+     - The RTL sequencer halves a spin run (about 6 CPU-minutes at tt). The trim search on
+       the model is not built yet, spin is still above 3 CPU-minutes, and a whole run takes
+       36 minutes on 8 cores.
      - CPU time table in the README; open
    * - L3
      - Supply rejection at 1 MHz is 28.8 dB at ss_hot. REF carries the ripple, since A6

@@ -19,36 +19,48 @@ VREF --> refbuf A6 (REF = 0.75 VREF) --> REF = OUTREF     ibias (constant gm) --
 ## Results
 
 Every figure below is from the schematic (transistor-level netlists of `cells/`, with
-estimated wire loads; nothing is drawn or extracted yet) in the run of
-`signoff run signoff/hall.toml` on this source tree, except noise and the trimmed
-sensitivity, which come from `signoff sim signoff/hall.toml noise|trim` runs of the same tree.
-"stopped" means the whole-circuit transient ended with ngspice's "timestep too small" at a
-clock edge, so the row was not measured there (see `signoff/pending`).
+estimated wire loads between blocks; nothing is drawn or extracted yet) in one run of
+`signoff run signoff/hall.toml` on this source tree. The whole-circuit benches run the
+sequencer as its RTL (see below).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| sensitivity at code 16 (spin), mV/mT | 7.5 to 8.8 | 8.31 | stopped | 8.29 | stopped |
-| residual offset (spin), uV | at most 60 | 1.2 | stopped | 0.8 | stopped |
-| residual offset, 10 seeds at tt, uV | at most 60 | 1.2, 11.2, 1.9, 6.0, 3.5 (seeds 2, 4, 5, 8, 9); seeds 1, 3, 6, 7 and 10 stopped | | | |
-| supply current without the plate (spin), mA | at most 1.2 (tt) | 0.858 | | 0.936 | |
+| sensitivity at code 16 (spin), mV/mT | 7.5 to 8.8 | 8.307 | 8.297 | 8.289 | 8.273 |
+| residual offset (spin), uV | at most 60 | 1.31 | 0.67 | 0.76 | 0.54 |
+| residual offset, seeds 1 to 10 at tt (spin), uV | at most 60 | 5.47, 1.16, 0.72, 11.27, 1.97, 13.73, 0.002, 5.91, 3.39, 8.77 | | | |
+| supply current without the plate (spin), mA | at most 1.2 (tt) | 0.858 | 0.656 | 0.936 | 1.269 |
 | supply rejection at 1 MHz (psrr), dB | at least 40 | 34.1 | 31.9 | 28.8 | 37.5 |
-| gain drift -40 to 125 C (drift), % | within 3 | stopped | stopped | stopped | stopped |
+| gain drift -40 to 125 C (drift), % | within 3 | 0.196 | 0.090 | 0.090 | 0.397 |
 | noise at 100 kHz (noise), nV/rtHz | at most 30 | not valid | not valid | not valid | not valid |
-| trimmed sensitivity (trim), mV/mT | 8.0784 to 8.2416 | stopped | | | |
+| trimmed sensitivity at plate_gain 0.95, 1.0, 1.05 (trim), mV/mT | 8.0784 to 8.2416 | 8.161, 8.142, 8.159 (codes 23, 12, 3) | | | |
 | least phase margin (stability), deg | at least 60 | 63.4 | 64.1 | 63.1 | 59.8 |
 | start-up of the reference (startup), us | at most 20 | 0 | 0 | 0 | 0 |
-| least break-before-make gap (spin), ns | at least 20 | 81.5 | stopped | 155.3 | stopped |
-| matrix delay after the hold edge (spin), ns | at least 50 | 76.5 | stopped | 134.3 | stopped |
-| bottom plate before top plate (spin), ns | at least 5 | 23.4 | stopped | 41.3 | stopped |
+| least break-before-make gap (spin), ns | at least 20 | 83.0 | 87.8 | 157.9 | 87.7 |
+| matrix delay after the hold edge (spin), ns | at least 50 | 79.3 | 85.3 | 136.7 | 81.3 |
+| bottom plate before top plate (spin), ns | at least 5 | 23.8 | 25.8 | 42.1 | 24.8 |
+| phases out of order over three frames (spin) | 0 | 0 | 0 | 0 | 0 |
 | A0 current at power-up (powerup), mA | at most 1 | 0.56 | 0.72 | 0.42 | 0.49 |
 | nonlinearity, model agreement, sequencer bench and flow | | not built | | | |
-| planted fault, phase 2 sense wiring swapped | function_tt fails | stopped at 105 us; frame 0 reads 252.8 mV at 0 mT | | | |
+| planted fault, phase 2 sense wiring swapped | function_tt fails | caught: 4.155 mV/mT, and 252.8 mV at 0 mT | | | |
 
-At tt the held output is 0.125 mV at 0 mT and 83.19 mV at +10 mT, a chain gain of 101.8 with
-the plate current of 0.49 mA. The noise run's operating point, reached through ngspice's
-transient operating point, leaves the matrix open, so its in-amp figure (10^9 nV/rtHz) does
-not describe the circuit. The block testbenches give the in-amp alone 13.2 nV/rtHz at tt and
-17.5 at ss_hot (`bench/blocks/inamp_tt.sp`, schematic).
+The supply current is held to its limit at tt alone, as the specification sets it. ss_cold
+and ss_hot share the process, supply and passives, so their drift runs, which step the
+temperature themselves, are the same three runs. At tt the held output is 0.133 mV at 0 mT
+and 83.20 mV at +10 mT, a chain gain of 101.8 with the plate current of 0.49 mA. The typical
+spin run stopped once on its time step and was repeated with 1 aF on every node (see the
+design notes), and no other whole-circuit run of the set needed a repeat.
+
+The noise run's operating point, reached through ngspice's transient operating point, leaves
+the matrix open, so its in-amp figure (10^5 to 10^11 nV/rtHz) does not describe the circuit.
+The block testbenches give the in-amp alone 13.2 nV/rtHz at tt and 17.5 at ss_hot
+(`bench/blocks/inamp_tt.sp`, schematic).
+
+Reading the waveforms of the ss_hot spin run: VA - REF steps between about -509 and +507 mV
+at 0 mT, the 5 mV plate offset times 100 with the sign pattern (+, -, -, +) of the four phases,
+and by about +-83 mV more in the +10 mT frame. BH sits 48 mV above VREF and BHS within
+2.3 mV of it once settled. BHS swings by -580 and +326 mV while the matrix switches and is
+back within 2 us. The held output sits at 82.9 mV in the +10 mT frame, with spikes of up to
++49 and -46 mV after clock edges, which `signoff/pending` lists.
 
 ## Use
 
@@ -124,13 +136,15 @@ CPU time of one run at tt, measured on this machine with one ngspice thread, sch
 
 | bench | CPU time |
 |---|---|
-| spin | about 11 minutes (165 us of the whole circuit) |
-| drift | about 20 minutes (three temperatures of 121 us) |
-| trim | about 6 minutes a code |
+| spin | about 6 minutes (165 us of the whole circuit), 8.4 with one repeat |
+| drift | about 15 minutes (three runs of 121 us) |
+| trim | about 5 minutes a code, two codes a plate gain |
 | psrr | about 5 minutes |
 | noise | about 2 minutes |
 | stability | under 1 minute |
 | startup | a few seconds |
 | powerup | about 1 minute |
 
-spin is over the plan's 3 CPU-minutes, which is listed in `signoff/pending`.
+spin is over the plan's 3 CPU-minutes, and the whole `signoff run signoff/hall.toml` took
+36 minutes on 8 cores (214 CPU-minutes) against the 30 minutes that CI aims at. Both are
+listed in `signoff/pending`.

@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
 """Electronic gain at -40, 25 and 125 C from one frame pair at -10 and +10 mT, one ngspice run a temperature."""
-import resource
 import sys
 
 import frontend_run
-from frontend_run import OPTIONS, RunError
+from frontend_run import OPTIONS, PLATE_UV_PER_MT, RunError
 
 TEMPERATURES = (("cold", -40), ("room", 25), ("hot", 125))
 FIELD_MT = 10.0
-PLATE_UV_PER_MT = 81.6
 NAMES = ("drift_out_low", "drift_out_high")
 
 BODY = f"""\
@@ -57,10 +55,8 @@ def drift_pct(gains):
 
 
 def deck_text(temp, circuit):
-    params = [".param trim_code=16 plate_gain=1.0 supply_start=0 run=1",
-              ".param ripple=0 sense=0 t_ripple=1 t_sense=1"]
     title = f"drift: whole front end at {temp} C, field -{FIELD_MT:g} then +{FIELD_MT:g} mT"
-    return frontend_run.deck_text(title, circuit, params, BODY.replace("{temp}", str(temp)))
+    return frontend_run.deck_text(title, circuit, frontend_run.run_params(), BODY.replace("{temp}", str(temp)))
 
 
 def main():
@@ -70,14 +66,11 @@ def main():
         frontend_run.write_spiceinit(folder, frontend_run.osdi_files())
         gains = {}
         for name, temp in TEMPERATURES:
-            before = resource.getrusage(resource.RUSAGE_CHILDREN)
-            values, retries = frontend_run.run_deck(folder, f"drift_{name}", deck_text(temp, circuit), NAMES)
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            values, retries, cpu = frontend_run.run_deck(folder, f"drift_{name}", deck_text(temp, circuit), NAMES)
             gains[name] = gain(values["drift_out_low"], values["drift_out_high"])
             print(f"gain_{name} = {gains[name]:.5f}")
             print(f"retries_{name} = {retries}")
-            print(f"cpu_s_{name} = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f}",
-                  flush=True)
+            print(f"cpu_s_{name} = {cpu:.1f}", flush=True)
         worst, ends = drift_pct(gains)
     except RunError as error:
         print(f"error: {error}", file=sys.stderr)

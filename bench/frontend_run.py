@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -16,6 +17,7 @@ SEQUENCER_VVP = ROOT / "build" / "seq" / "hall_seq.vvp"
 INSTANCE = ("xfe vdd 0 vddd vref clk rst_n trim0 trim1 trim2 trim3 trim4 c1 c2 c3 c4 "
             "out outref valid hall_frontend_rtl")
 OPTIONS = ".options method=gear reltol=1e-4 xtrtol=7"
+PLATE_UV_PER_MT = 81.6
 
 # now and then ngspice stops with "timestep too small" on a switching edge, and any
 # change to the matrix, however small, moves or removes the stop. a stopped run is
@@ -45,6 +47,12 @@ def circuit(folder, header, netlist):
     local.write_text(SEQUENCER.read_text().replace(f"$ROOT/build/seq/{SEQUENCER_VVP.name}",
                                                     f"./{SEQUENCER_VVP.name}"))
     return [Path(header), Path(netlist), TOP, local, WRAPPER]
+
+
+def run_params(trim_code=16, plate_gain=1.0):
+    """Parameters of the fixture for a whole-circuit run from power-up."""
+    return [f".param trim_code={trim_code} plate_gain={plate_gain:g} supply_start=0 run=1",
+            ".param ripple=0 sense=0 t_ripple=1 t_sense=1"]
 
 
 def deck_text(title, circuit_files, params, body, fixture=FIXTURE, instance=INSTANCE):
@@ -126,13 +134,16 @@ def with_options(text, line):
 def run_deck(folder, name, text, names, retries=RETRY_OPTIONS):
     """Write and run a deck, again with each of retries while it stops on its time step.
 
-    Returns the named values and the number of repeats."""
+    Returns the named values, the number of repeats and the CPU seconds of every attempt."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     attempts = ("",) + tuple(retries)
     for index, extra in enumerate(attempts):
         deck = Path(folder) / (f"{name}.sp" if index == 0 else f"{name}_retry{index}.sp")
         deck.write_text(with_options(text, extra))
         try:
-            return run_ngspice(deck, names), index
+            values = run_ngspice(deck, names)
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            return values, index, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         except RunError as error:
             if "timestep too small" not in str(error).lower() or index == len(attempts) - 1:
                 raise

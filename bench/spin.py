@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
 """Whole front end from reset: two frames at 0 mT and one at +10 mT, averaged output and switch ordering."""
 import os
-import resource
 import sys
 
 import frontend_run
 import spin_edges
-from frontend_run import OPTIONS, RunError
+from frontend_run import OPTIONS, PLATE_UV_PER_MT, RunError
 
 FIELD_MT = 10.0
-PLATE_UV_PER_MT = 81.6
 NAMES = ("spin_out_f0", "spin_out_f1", "spin_out_f2", "spin_valid", "spin_isupply", "spin_iplate")
 ENABLES = ("ebh1 ebh2 ebh3 ebh4 ebl1 ebl2 ebl3 ebl4 esa esb az th "
            "lva0 lva1 lva2 lva3 lref0 lref1 lref2 lref3 rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3").split()
@@ -90,10 +88,8 @@ def figures(values, field_mt=FIELD_MT):
 
 
 def deck_text(circuit):
-    params = [".param trim_code=16 plate_gain=1.0 supply_start=0 run=1",
-              ".param ripple=0 sense=0 t_ripple=1 t_sense=1"]
     return frontend_run.deck_text("spin: whole front end from reset, two frames at 0 mT and one at +10 mT",
-                                  circuit, params, BODY)
+                                  circuit, frontend_run.run_params(), BODY)
 
 
 def main():
@@ -106,8 +102,7 @@ def main():
     try:
         circuit = frontend_run.circuit(folder, header, netlist)
         frontend_run.write_spiceinit(folder, frontend_run.osdi_files())
-        values, retries = frontend_run.run_deck(folder, "spin", deck_text(circuit), NAMES)
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        values, retries, cpu = frontend_run.run_deck(folder, "spin", deck_text(circuit), NAMES)
         rows = figures(values)
         columns = spin_edges.read_table(folder / "spin_edges.txt")
         gap, delay, order = spin_edges.ordering(columns, spin_edges.T_RUN, vdd, vddd)
@@ -123,7 +118,7 @@ def main():
     print(f"plate_order_ns = {order:.3f}")
     print(f"phase_faults = {faults}")
     print(f"retries = {retries}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 

@@ -45,15 +45,16 @@ def test_options_go_ahead_of_the_control_section():
 
 def test_clean_run_is_not_repeated(stub):
     folder = stub("title")
-    values, retries = frontend_run.run_deck(folder, "case", DECK, ["value_a"])
+    values, retries, cpu = frontend_run.run_deck(folder, "case", DECK, ["value_a"])
     assert values == {"value_a": 1.5}
     assert retries == 0
+    assert cpu >= 0
     assert sorted(path.name for path in folder.glob("*.sp")) == ["case.sp"]
 
 
 def test_stopped_run_is_repeated_with_a_shunt(stub):
     folder = stub("cshunt=1e-17")
-    values, retries = frontend_run.run_deck(folder, "case", DECK, ["value_a"])
+    values, retries, cpu = frontend_run.run_deck(folder, "case", DECK, ["value_a"])
     assert values == {"value_a": 1.5}
     assert retries == 2
     assert "cshunt=1e-17" in (folder / "case_retry2.sp").read_text()

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -122,9 +121,8 @@ echo "trim_out_pos = $&out_pos"
 def deck_text(code, plate_gain, circuit, fixture=FIXTURE, instance=INSTANCE):
     title = (f"trim: whole front end at code {code}, plate_gain {plate_gain:g}, "
              f"field -{FIELD_MT:g} then +{FIELD_MT:g} mT")
-    params = [f".param trim_code={code} plate_gain={plate_gain:g} supply_start=0 run=1",
-              ".param ripple=0 sense=0 t_ripple=1 t_sense=1"]
-    return frontend_run.deck_text(title, circuit, params, stimulus(), fixture, instance)
+    return frontend_run.deck_text(title, circuit, frontend_run.run_params(code, plate_gain), stimulus(),
+                                  fixture, instance)
 
 
 def parse_output(text, names=NAMES):
@@ -146,10 +144,8 @@ def main():
     runs = []
 
     def measure(code):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        values, retries = frontend_run.run_deck(folder, f"trim_code{code}", deck_text(code, plate_gain, circuit), NAMES)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        values, retries, cpu = frontend_run.run_deck(folder, f"trim_code{code}", deck_text(code, plate_gain, circuit),
+                                                     NAMES)
 
         runs.append(code)
         index = len(runs)

@@ -1,11 +1,12 @@
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all plate seq test spin clean
+.PHONY: all plate seq layout test spin clean
 
-all: plate seq
+all: plate seq layout
 
 plate: build/plate/hall_plate.osdi
 
@@ -18,6 +19,12 @@ build/plate/hall_plate.osdi: bench/plate/hall_plate.va
 build/seq/sg13g2_typ.lib: $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 	mkdir -p $(@D)
 	cp $< $@
+
+layout: build/layout/hall_inamp.gds
+
+build/layout/hall_inamp.gds: layout/hall_inamp.py cells/hall_inamp.spice cells/hall_inamp_opamp.spice
+	mkdir -p $(@D)
+	$(PYTHON_EXE) layout/hall_inamp.py $@
 
 build/seq/hall_seq.json: rtl/hall_seq.sv scripts/seq_synth.ys build/seq/sg13g2_typ.lib
 	yosys -q -l build/seq/synth.log -s scripts/seq_synth.ys
@@ -37,3 +44,7 @@ spin: all
 
 clean:
 	rm -rf build
+
+.PHONY: crossings
+crossings: all
+	scripts/crossings.sh

@@ -51,8 +51,13 @@ def circuit(folder, header, netlist):
 
 def run_params(trim_code=16, plate_gain=1.0):
     """Parameters of the fixture for a whole-circuit run from power-up."""
+    # the crossing corners turn the plate's hall coefficient on through a corner
+    # parameter, which a command bench receives in its environment
+    tc_hall = os.environ.get("SIGNOFF_TC_HALL", "0")
+    if tc_hall not in ("0", "1"):
+        raise RunError(f"SIGNOFF_TC_HALL is {tc_hall!r}, expected 0 or 1")
     return [f".param trim_code={trim_code} plate_gain={plate_gain:g} supply_start=0 run=1",
-            ".param ripple=0 sense=0 t_ripple=1 t_sense=1"]
+            f".param ripple=0 sense=0 t_ripple=1 t_sense=1 tc_hall={tc_hall}"]
 
 
 def deck_text(title, circuit_files, params, body, fixture=FIXTURE, instance=INSTANCE):

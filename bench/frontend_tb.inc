@@ -29,7 +29,7 @@ vt3 trim3 0 {vdd*bit3}
 vt4 trim4 0 {vdd*bit4}
 
 * plate, 1 V on b is 1 mT
-.model plate_model hall_plate tc_res=1 tc_hall=0 noise=0 plate_gain={plate_gain}
+.model plate_model hall_plate tc_res=1 tc_hall={tc_hall} noise=0 plate_gain={plate_gain}
 nplate pc1 pc2 pc3 pc4 b plate_model
 vc1 c1 pc1 dc 0 ac 0
 vc2 c2 sc2 dc 0 ac 0

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Whole front end from reset: two frames at 0 mT and one at +10 mT, averaged output and switch ordering."""
+import math
 import os
 import sys
 
@@ -8,6 +9,7 @@ import spin_edges
 from frontend_run import OPTIONS, PLATE_UV_PER_MT, RunError
 
 FIELD_MT = 10.0
+T_FRAME = 40e-6
 NAMES = ("spin_out_f0", "spin_out_f1", "spin_out_f2", "spin_valid", "spin_isupply", "spin_iplate")
 ENABLES = ("ebh1 ebh2 ebh3 ebh4 ebl1 ebl2 ebl3 ebl4 esa esb az th "
            "lva0 lva1 lva2 lva3 lref0 lref1 lref2 lref3 rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3").split()
@@ -87,6 +89,60 @@ def figures(values, field_mt=FIELD_MT):
         raise RunError(f"{missing.args[0]} was not measured") from None
 
 
+def held_median(time, values):
+    """Median of a waveform over its time span, each sample weighted by the time it stands for."""
+    weights = [((time[min(k + 1, len(time) - 1)] - time[max(k - 1, 0)]) / 2) for k in range(len(time))]
+    half = sum(weights) / 2
+    total = 0.0
+    for value, weight in sorted(zip(values, weights)):
+        total += weight
+        if total >= half:
+            return value
+    raise ValueError("empty window")
+
+
+def out_glitch(waves, enables, after, vdd):
+    """Largest excursion (mV) of OUT - OUTREF from its held value over the windows in which
+    A5 holds (th low) that begin after the given time, the last one clipped at the end of the run."""
+    missing = [name for name, table in (("out", waves), ("outref", waves), ("th", enables)) if name not in table]
+    if missing:
+        raise ValueError(f"signals missing: {missing}")
+    time, level = enables["time"], enables["th"]
+    if len(time) != len(level) or len(waves["time"]) != len(waves["out"]) or len(waves["out"]) != len(waves["outref"]):
+        raise ValueError("columns of unequal length")
+    samples = list(zip(waves["time"], waves["out"], waves["outref"]))
+    if not all(math.isfinite(value) for value in [*level, *(value for sample in samples for value in sample)]):
+        raise ValueError("a sample is not finite")
+
+    half = vdd / 2
+    windows, start = [], time[0] if level[0] < half else None
+    for index in range(1, len(time)):
+        low, high = level[index - 1], level[index]
+        if (low < half) == (high < half):
+            continue
+        moment = time[index - 1] + (half - low) / (high - low) * (time[index] - time[index - 1])
+        if high < half:
+            start = moment
+        elif start is not None:
+            windows.append((start, moment))
+            start = None
+    if start is not None:
+        windows.append((start, time[-1]))
+    windows = [(begin, end) for begin, end in windows if begin >= after]
+    if not windows:
+        raise ValueError(f"A5 never holds after {after * 1e6:.1f} us")
+
+    worst = 0.0
+    for begin, end in windows:
+        inside = [(moment, out - ref) for moment, out, ref in samples if begin <= moment <= end]
+        if len(inside) < 2:
+            raise ValueError(f"no samples in the hold window at {begin * 1e6:.3f} us")
+        moments, values = zip(*inside)
+        held = held_median(moments, values)
+        worst = max(worst, max(abs(value - held) for value in values))
+    return worst * 1e3
+
+
 def deck_text(circuit):
     return frontend_run.deck_text("spin: whole front end from reset, two frames at 0 mT and one at +10 mT",
                                   circuit, frontend_run.run_params(), BODY)
@@ -107,6 +163,8 @@ def main():
         columns = spin_edges.read_table(folder / "spin_edges.txt")
         gap, delay, order = spin_edges.ordering(columns, spin_edges.T_RUN, vdd, vddd)
         faults = spin_edges.phase_faults(columns, spin_edges.T_RUN, vddd)
+        waves = spin_edges.read_table(folder / "spin_waves.txt")
+        glitch = out_glitch(waves, columns, spin_edges.T_RUN + T_FRAME, vdd)
     except (RunError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -117,6 +175,7 @@ def main():
     print(f"matrix_delay_ns = {delay:.3f}")
     print(f"plate_order_ns = {order:.3f}")
     print(f"phase_faults = {faults}")
+    print(f"out_glitch_mv = {glitch:.3f}")
     print(f"retries = {retries}")
     print(f"cpu_s = {cpu:.1f}")
     return 0

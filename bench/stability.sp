@@ -1,10 +1,13 @@
 stability: loop gain of every amplifier with a tian probe
 .include ../cells/hall_ibias.spice
 .include ../cells/hall_biasbuf.spice
+.include ../cells/hall_spin.spice
+.include ../cells/hall_drv.spice
 .include ../cells/hall_refbuf.spice
 .include ../cells/hall_inamp_opamp.spice
 .include ../cells/hall_avg.spice
 .include stability/bias.inc
+.include stability/a0.inc
 .include stability/inamp.inc
 .include stability/avg.inc
 
@@ -13,6 +16,22 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
 .control
+* a failed operating point must void the run instead of falling back to a transient
+optran 1 1 1 1f 1f 0
+op
+
+* matrix enables of both a0 loops within 10 % of a rail
+let rail = v(vdd)
+let off_rail = 0
+foreach enable a0_ebh1 a0_ebh2 a0_ebh3 a0_ebh4 a0_ebl1 a0_ebl2 a0_ebl3 a0_ebl4 a0_esa a0_esb a0open_ebh1 a0open_ebh2 a0open_ebh3 a0open_ebh4 a0open_ebl1 a0open_ebl2 a0open_ebl3 a0open_ebl4 a0open_esa a0open_esb
+  let level = v($enable) / rail
+  if (level gt 0.1) & (level lt 0.9)
+    let off_rail = off_rail + 1
+    echo "off rail: $enable"
+  end
+end
+echo "enables_off_rail = $&off_rail"
+
 ac dec 20 10 1g
 alterparam tian_v = 0
 alterparam tian_i = 1
@@ -38,6 +57,8 @@ foreach loop a0 a0open a6 a6sink a1 a2 a3 a4rst a4xfer a4hold a5
     let pm_min = pm
   end
 end
-echo "pm_min_deg = $&pm_min"
+if off_rail eq 0
+  echo "pm_min_deg = $&pm_min"
+end
 .endc
 .end

@@ -8,12 +8,32 @@ xmn a en b vss sg13_hv_nmos w={wn} l=0.45u ng=1
 xmp a enb b vdd sg13_hv_pmos w={wp} l=0.45u ng=1
 .ends hall_avg_tg
 
-* ib termination and pmos bias line
-.subckt hall_avg_bias vdd vss ib pb
+* ib termination and pmos bias lines
+* a5 has its own line, since a4's output swing reached a5's tail and output current
+* through the gate capacitance of a4's current sources
+.subckt hall_avg_bias vdd vss ib pb pb5
 xnd ib ib vss vss sg13_hv_nmos w=8u l=2u ng=2
 xnm pb ib vss vss sg13_hv_nmos w=8u l=2u ng=2
 xpd pb pb vdd vdd sg13_hv_pmos w=24u l=2u ng=4
+xnm5 pb5 ib vss vss sg13_hv_nmos w=4u l=2u ng=1                ; 5 uA, half of xnm
+xpd5 pb5 pb5 vdd vdd sg13_hv_pmos w=12u l=2u ng=2              ; half of xpd, same density
+xcd5 pb5 vdd cap_cmim w=26u l=26u                              ; 1 pF, holds a5's gate drive to vdd through edges
 .ends hall_avg_bias
+
+* filtered switch reference
+* a sampling capacitor moves up to 1 pC through it at a track edge, which reaches REF
+* spread over about 0.7 us. c_f hangs on it in reset, so the time constant must stay
+* short enough for the kick at mid phase 1 to settle before the auto-zero ends, since
+* any error there reaches OUT one to one.
+.subckt hall_avg_refs REF REFS VSS
+xr REF REFS VSS rppd w=0.5u l=14u b=3                          ; 31 kOhm, 0.74 us with c_f and three c_s
+xc0 REFS VSS cap_cmim w=36.5u l=36.5u                          ; five 2 pF units
+xc1 REFS VSS cap_cmim w=36.5u l=36.5u
+xc2 REFS VSS cap_cmim w=36.5u l=36.5u
+xc3 REFS VSS cap_cmim w=36.5u l=36.5u
+xc4 REFS VSS cap_cmim w=36.5u l=36.5u
+xw REFS VSS cparasitic c=100f                                  ; bus to the nine switches
+.ends hall_avg_refs
 
 * integrator op-amp
 .subckt hall_avg_a4 vdd vss inp inn out pb
@@ -26,6 +46,10 @@ xdrv out x2 vss vss sg13_hv_nmos w=64u l=8u ng=8             ; 16x load density,
 xsrc out pb vdd vdd sg13_hv_pmos w=192u l=2u ng=16           ; 80 uA
 xrz x2 z vss rppd w=0.5u l=12u b=0                           ; nulling resistor above 1/gm2
 xcc z out cap_cmim w=52u l=52u                               ; 4 pF, reset loads it with 12 pF behind the az switch
+xwt tail vss cparasitic c=10f
+xwx1 x1 vss cparasitic c=10f
+xwx2 x2 vss cparasitic c=20f                                 ; pair, xdrv gate and xrz
+xwz z vss cparasitic c=10f
 .ends hall_avg_a4
 
 * output buffer op-amp
@@ -37,14 +61,19 @@ xld1 x1 x1 vss vss sg13_hv_nmos w=4u l=20u ng=1              ; long, low gm agai
 xld2 x2 x1 vss vss sg13_hv_nmos w=4u l=20u ng=1
 xdrv out x2 vss vss sg13_hv_nmos w=40u l=20u ng=5            ; 10x load density
 xsrc out pb vdd vdd sg13_hv_pmos w=120u l=2u ng=10           ; 50 uA
-xrz x2 z vss rppd w=0.5u l=40u b=0
-xcc z out cap_cmim w=60u l=60u                               ; 5.4 pF
+xrz x2 z vss rppd w=0.5u l=40u b=0                           ; 21 kOhm, zero near the 5 pF output pole
+xcc z out cap_cmim w=70u l=70u                               ; 7.4 pF, 75 degrees or more at every corner
+xwt tail vss cparasitic c=10f
+xwx1 x1 vss cparasitic c=10f
+xwx2 x2 vss cparasitic c=20f                                 ; pair, xdrv gate and xrz
+xwz z vss cparasitic c=10f
 .ends hall_avg_a5
 
 .subckt hall_avg VDD VSS VA REF OUT IB LVA0 LVA1 LVA2 LVA3 LREF0 LREF1 LREF2 LREF3
 + RREF0 RREF1 RREF2 RREF3 RSN0 RSN1 RSN2 RSN3 AZ TH
 
-xbias VDD VSS IB pb hall_avg_bias
+xbias VDD VSS IB pb pb5 hall_avg_bias
+xrefs REF refs VSS hall_avg_refs
 
 * enable complements
 xi0 LVA0 lva0b VDD VSS hall_avg_inv
@@ -77,16 +106,16 @@ xlva0 VA l0 LVA0 lva0b VDD VSS hall_avg_tg wn=1u wp=2u
 xlva1 VA l1 LVA1 lva1b VDD VSS hall_avg_tg wn=1u wp=2u
 xlva2 VA l2 LVA2 lva2b VDD VSS hall_avg_tg wn=1u wp=2u
 xlva3 VA l3 LVA3 lva3b VDD VSS hall_avg_tg wn=1u wp=2u
-xlref0 REF l0 LREF0 lref0b VDD VSS hall_avg_tg wn=1u wp=2u
-xlref1 REF l1 LREF1 lref1b VDD VSS hall_avg_tg wn=1u wp=2u
-xlref2 REF l2 LREF2 lref2b VDD VSS hall_avg_tg wn=1u wp=2u
-xlref3 REF l3 LREF3 lref3b VDD VSS hall_avg_tg wn=1u wp=2u
+xlref0 refs l0 LREF0 lref0b VDD VSS hall_avg_tg wn=1u wp=2u
+xlref1 refs l1 LREF1 lref1b VDD VSS hall_avg_tg wn=1u wp=2u
+xlref2 refs l2 LREF2 lref2b VDD VSS hall_avg_tg wn=1u wp=2u
+xlref3 refs l3 LREF3 lref3b VDD VSS hall_avg_tg wn=1u wp=2u
 
 * summing-side switches, minimum size against charge injection
-xrref0 REF r0 RREF0 rref0b VDD VSS hall_avg_tg
-xrref1 REF r1 RREF1 rref1b VDD VSS hall_avg_tg
-xrref2 REF r2 RREF2 rref2b VDD VSS hall_avg_tg
-xrref3 REF r3 RREF3 rref3b VDD VSS hall_avg_tg
+xrref0 refs r0 RREF0 rref0b VDD VSS hall_avg_tg
+xrref1 refs r1 RREF1 rref1b VDD VSS hall_avg_tg
+xrref2 refs r2 RREF2 rref2b VDD VSS hall_avg_tg
+xrref3 refs r3 RREF3 rref3b VDD VSS hall_avg_tg
 xrsn0 sn r0 RSN0 rsn0b VDD VSS hall_avg_tg
 xrsn1 sn r1 RSN1 rsn1b VDD VSS hall_avg_tg
 xrsn2 sn r2 RSN2 rsn2b VDD VSS hall_avg_tg
@@ -101,13 +130,14 @@ xcf3 sn fb cap_cmim w=36.5u l=36.5u
 
 * reset: a4 follows sn while c_f stores its offset against ref
 xaz a4o sn AZ azb VDD VSS hall_avg_tg wn=2u wp=4u
-xfref REF fb AZ azb VDD VSS hall_avg_tg wn=1u wp=2u
+xfref refs fb AZ azb VDD VSS hall_avg_tg wn=1u wp=2u
 xfout a4o fb azb AZ VDD VSS hall_avg_tg wn=2u wp=4u
 
 * track and hold
+* the hold capacitor returns to REF, so OUT follows what REF does while a5 holds
 xth a4o hold TH thb VDD VSS hall_avg_tg
-xch hold VSS cap_cmim w=36.5u l=36.5u
-xa5 VDD VSS hold OUT OUT pb hall_avg_a5
+xch hold REF cap_cmim w=36.5u l=36.5u
+xa5 VDD VSS hold OUT OUT pb5 hall_avg_a5
 
 * wire loads
 xpl0 l0 VSS cparasitic c=60f                                 ; bottom plate and va bus
@@ -122,4 +152,24 @@ xpsn sn VSS cparasitic c=50f                                 ; summing node
 xpfb fb VSS cparasitic c=100f                                ; c_f bottom plates
 xpa4 a4o VSS cparasitic c=50f
 xphd hold VSS cparasitic c=20f
+xppb pb VSS cparasitic c=30f                                 ; bias line to a4
+xppb5 pb5 VSS cparasitic c=20f                               ; bias line to a5
+xpva0 lva0b VSS cparasitic c=5f                              ; inverter to its switch
+xpva1 lva1b VSS cparasitic c=5f
+xpva2 lva2b VSS cparasitic c=5f
+xpva3 lva3b VSS cparasitic c=5f
+xplr0 lref0b VSS cparasitic c=5f
+xplr1 lref1b VSS cparasitic c=5f
+xplr2 lref2b VSS cparasitic c=5f
+xplr3 lref3b VSS cparasitic c=5f
+xprr0 rref0b VSS cparasitic c=5f
+xprr1 rref1b VSS cparasitic c=5f
+xprr2 rref2b VSS cparasitic c=5f
+xprr3 rref3b VSS cparasitic c=5f
+xprs0 rsn0b VSS cparasitic c=5f
+xprs1 rsn1b VSS cparasitic c=5f
+xprs2 rsn2b VSS cparasitic c=5f
+xprs3 rsn3b VSS cparasitic c=5f
+xpaz azb VSS cparasitic c=10f                                ; three switches
+xpth thb VSS cparasitic c=5f
 .ends hall_avg

@@ -25,6 +25,12 @@ xm6 OUT g VDD VDD sg13_hv_pmos w=200u l=1u ng=20 ; 0.76 mA at ss_cold with 0.9 V
 * miller compensation
 xrz g z VSS rppd w=1u l=8u b=0 ; 2 kOhm, zero moved into the left half plane
 xcc z OUT cap_cmim w=45u l=45u ; 3 pF, 7 MHz unity gain at tt
+
+* wire loads
+xwtail tail VSS cparasitic c=5f
+xwd d VSS cparasitic c=5f
+xwg g VSS cparasitic c=10f ; runs to the 200 um output device
+xwz z VSS cparasitic c=3f
 .ends
 
 .subckt hall_biasbuf_hold BH BHS VSS

@@ -8,6 +8,7 @@ xmn1 y a m vss sg13_hv_nmos w=2u l=0.45u ng=1
 xmn2 m b vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xmp1 y a vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xmp2 y b vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xwm m vss cparasitic c=1f
 .ends hall_drv_nand2
 
 .subckt hall_drv_nand3 a b c y vdd vss
@@ -17,6 +18,8 @@ xmn3 m2 c vss vss sg13_hv_nmos w=3u l=0.45u ng=1
 xmp1 y a vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xmp2 y b vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xmp3 y c vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+xwm1 m1 vss cparasitic c=1f
+xwm2 m2 vss cparasitic c=1f
 .ends hall_drv_nand3
 
 .subckt hall_drv_nor2 a b y vdd vss
@@ -24,6 +27,7 @@ xmn1 y a vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmn2 y b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmp1 y a m vdd sg13_hv_pmos w=4u l=0.45u ng=1
 xmp2 m b vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
+xwm m vss cparasitic c=1f
 .ends hall_drv_nor2
 
 * vddd to vdd, true and complement out
@@ -36,6 +40,9 @@ xna a in vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 xnb b inb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 xba a out vdd vss hall_drv_inv
 xbb b outb vdd vss hall_drv_inv
+xwinb inb vss cparasitic c=3f
+xwa a vss cparasitic c=3f
+xwb b vss cparasitic c=3f
 .ends hall_drv_ls
 
 * slow rise, fast fall. the starved first stage discharges a mim node, so the delay
@@ -45,6 +52,7 @@ xmn n e vss vss sg13_hv_nmos w={wdn} l={ldn} ng=1
 xmp n e vdd vdd sg13_hv_pmos w={wup} l={lup} ng=1
 xcn n vss cap_cmim w=14u l=14u                               ; 300 ff
 xo n out vdd vss hall_drv_inv
+xwn n vss cparasitic c=2f
 .ends hall_drv_dly
 
 
@@ -198,4 +206,112 @@ xkh3 kbh3 BL3 BH3 VDD VSS hall_drv_nor2
 xkl3 kbl3 BH3 BL3 VDD VSS hall_drv_nor2
 xkh4 kbh4 BL4 BH4 VDD VSS hall_drv_nor2
 xkl4 kbl4 BH4 BL4 VDD VSS hall_drv_nor2
+
+* wire loads, 10 to 30 ff for the lines that cross the block
+xwpor por VSS cparasitic c=10f
+xwvok_b vok_b VSS cparasitic c=10f
+xwr r VSS cparasitic c=30f
+xwrb rb VSS cparasitic c=30f
+xwp0 p0 VSS cparasitic c=15f
+xwp0b p0b VSS cparasitic c=15f
+xwp1 p1 VSS cparasitic c=15f
+xwp1b p1b VSS cparasitic c=15f
+xwp2 p2 VSS cparasitic c=15f
+xwp2b p2b VSS cparasitic c=15f
+xwp3 p3 VSS cparasitic c=15f
+xwp3b p3b VSS cparasitic c=15f
+xwtk tk VSS cparasitic c=15f
+xwxf xf VSS cparasitic c=15f
+xwrs rs VSS cparasitic c=15f
+xwts ts VSS cparasitic c=15f
+xwq0 q0 VSS cparasitic c=20f
+xwt0 t0 VSS cparasitic c=10f
+xwq1 q1 VSS cparasitic c=20f
+xwt1 t1 VSS cparasitic c=10f
+xwq2 q2 VSS cparasitic c=20f
+xwt2 t2 VSS cparasitic c=10f
+xwq3 q3 VSS cparasitic c=20f
+xwt3 t3 VSS cparasitic c=10f
+
+* local wire loads
+xwpn pn VSS cparasitic c=3f
+xwpa pa VSS cparasitic c=3f
+xwpb pb VSS cparasitic c=3f
+xwva va VSS cparasitic c=3f
+xwvb vb VSS cparasitic c=3f
+xwtkb tkb VSS cparasitic c=3f
+xwxfb xfb VSS cparasitic c=3f
+xwrsb rsb VSS cparasitic c=3f
+xwtsb tsb VSS cparasitic c=3f
+xwelva0 elva0 VSS cparasitic c=3f
+xwelva1 elva1 VSS cparasitic c=3f
+xwelva2 elva2 VSS cparasitic c=3f
+xwelva3 elva3 VSS cparasitic c=3f
+xwnlref0 nlref0 VSS cparasitic c=3f
+xwnlref1 nlref1 VSS cparasitic c=3f
+xwnlref2 nlref2 VSS cparasitic c=3f
+xwnlref3 nlref3 VSS cparasitic c=3f
+xwelref0 elref0 VSS cparasitic c=3f
+xwelref1 elref1 VSS cparasitic c=3f
+xwelref2 elref2 VSS cparasitic c=3f
+xwelref3 elref3 VSS cparasitic c=3f
+xwo30a o30a VSS cparasitic c=3f
+xwo30b o30b VSS cparasitic c=3f
+xwnrref0 nrref0 VSS cparasitic c=3f
+xwnrref1 nrref1 VSS cparasitic c=3f
+xwnrref2 nrref2 VSS cparasitic c=3f
+xwnrref3 nrref3 VSS cparasitic c=3f
+xwerref0 erref0 VSS cparasitic c=3f
+xwerref1 erref1 VSS cparasitic c=3f
+xwerref2 erref2 VSS cparasitic c=3f
+xwerref3 erref3 VSS cparasitic c=3f
+xwo12 o12 VSS cparasitic c=3f
+xwnrsn0 nrsn0 VSS cparasitic c=3f
+xwnrsn1 nrsn1 VSS cparasitic c=3f
+xwnrsn2 nrsn2 VSS cparasitic c=3f
+xwnrsn3 nrsn3 VSS cparasitic c=3f
+xwersn0 ersn0 VSS cparasitic c=3f
+xwersn1 ersn1 VSS cparasitic c=3f
+xwersn2 ersn2 VSS cparasitic c=3f
+xwersn3 ersn3 VSS cparasitic c=3f
+xwnaz naz VSS cparasitic c=3f
+xwnth nth VSS cparasitic c=3f
+xweaz eaz VSS cparasitic c=3f
+xweth eth VSS cparasitic c=3f
+xwnbh1 nbh1 VSS cparasitic c=3f
+xwnbh2 nbh2 VSS cparasitic c=3f
+xwnbh3 nbh3 VSS cparasitic c=3f
+xwnbh4 nbh4 VSS cparasitic c=3f
+xwnbl1 nbl1 VSS cparasitic c=3f
+xwnbl2 nbl2 VSS cparasitic c=3f
+xwnbl3 nbl3 VSS cparasitic c=3f
+xwnbl4 nbl4 VSS cparasitic c=3f
+xwnq02 nq02 VSS cparasitic c=3f
+xwnq13 nq13 VSS cparasitic c=3f
+xwesa esa VSS cparasitic c=3f
+xwesb esb VSS cparasitic c=3f
+xwebh1 ebh1 VSS cparasitic c=3f
+xwebh2 ebh2 VSS cparasitic c=3f
+xwebh3 ebh3 VSS cparasitic c=3f
+xwebh4 ebh4 VSS cparasitic c=3f
+xwebl1 ebl1 VSS cparasitic c=3f
+xwebl2 ebl2 VSS cparasitic c=3f
+xwebl3 ebl3 VSS cparasitic c=3f
+xwebl4 ebl4 VSS cparasitic c=3f
+xwdbh1 dbh1 VSS cparasitic c=3f
+xwdbh2 dbh2 VSS cparasitic c=3f
+xwdbh3 dbh3 VSS cparasitic c=3f
+xwdbh4 dbh4 VSS cparasitic c=3f
+xwdbl1 dbl1 VSS cparasitic c=3f
+xwdbl2 dbl2 VSS cparasitic c=3f
+xwdbl3 dbl3 VSS cparasitic c=3f
+xwdbl4 dbl4 VSS cparasitic c=3f
+xwkbh1 kbh1 VSS cparasitic c=3f
+xwkbh2 kbh2 VSS cparasitic c=3f
+xwkbh3 kbh3 VSS cparasitic c=3f
+xwkbh4 kbh4 VSS cparasitic c=3f
+xwkbl1 kbl1 VSS cparasitic c=3f
+xwkbl2 kbl2 VSS cparasitic c=3f
+xwkbl3 kbl3 VSS cparasitic c=3f
+xwkbl4 kbl4 VSS cparasitic c=3f
 .ends hall_drv

@@ -31,6 +31,19 @@ xmo3c IAVG pc o3 VDD sg13_hv_pmos w=8u l=1u ng=4 ; cascode
 xmo4 o4 p VDD VDD sg13_hv_pmos w=8u l=4u ng=4 ; four units
 xmo4c IREF pc o4 VDD sg13_hv_pmos w=8u l=1u ng=4 ; cascode
 
+* wire loads
+xwn1 n1 VSS cparasitic c=5f
+xwnr nr VSS cparasitic c=3f
+xwa1 a1 VSS cparasitic c=2f
+xwa2 a2 VSS cparasitic c=2f
+xwst st VSS cparasitic c=3f
+xwo1 o1 VSS cparasitic c=2f
+xwo2 o2 VSS cparasitic c=2f
+xwo3 o3 VSS cparasitic c=2f
+xwo4 o4 VSS cparasitic c=2f
+xwp p VSS cparasitic c=20f ; gate line along the eight mirrors
+xwpc pc VSS cparasitic c=20f ; cascode gate line along the eight mirrors
+
 * bias lines to the blocks
 xcw1 IBUF VSS cparasitic c=100f ; about 0.5 mm to hall_biasbuf
 xcw2 IAMP VSS cparasitic c=100f ; about 0.5 mm to hall_inamp

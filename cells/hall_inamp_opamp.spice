@@ -14,7 +14,8 @@ xm7 OUT BP VDD VDD sg13_hv_pmos w=480u l=1u ng=24 ; 120 uA
 
 * compensation
 xrz d2 cz VSS rppd w=2u l=23u ; 3 kohm nulling resistor
-xcc cz OUT cap_cmim w=89u l=89u ; 12 pF
+xcc1 cz OUT cap_cmim w=63u l=63u ; 12 pF in two halves, a mim device is at most 75 um square
+xcc2 cz OUT cap_cmim w=63u l=63u
 .ends hall_inamp_opamp
 
 .subckt hall_inamp_opamp_small VDD VSS INP INN OUT BP

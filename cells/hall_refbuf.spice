@@ -1,10 +1,14 @@
 .subckt hall_refbuf VDD VSS VREF REF IB
 xdiv VREF mid VSS hall_refbuf_div
 xamp VDD VSS mid REF REF IB hall_refbuf_amp
+xdec REF VSS hall_refbuf_dec
+
+* wire loads
+xwmid mid VSS cparasitic c=10f ; divider tap to the input pair, about 50 um
 .ends
 
-* divider and amplifier are separate subcircuits so that a loop-gain probe can break
-* the unity feedback between OUT and INN
+* divider, amplifier and decoupling are separate subcircuits so that a loop-gain probe
+* can break the unity feedback between OUT and INN with the real capacitor in place
 
 .subckt hall_refbuf_div VREF MID VSS
 * four equal 100 kOhm units, one above MID and three below
@@ -12,45 +16,65 @@ xr1 VREF MID VSS rppd w=0.5u l=48u b=3 ; unit
 xr2 MID m2 VSS rppd w=0.5u l=48u b=3 ; unit
 xr3 m2 m3 VSS rppd w=0.5u l=48u b=3 ; unit
 xr4 m3 VSS VSS rppd w=0.5u l=48u b=3 ; unit
+
+* wire loads
+xwm2 m2 VSS cparasitic c=5f ; unit to unit
+xwm3 m3 VSS cparasitic c=5f ; unit to unit
 .ends
 
+* a6 is a current-mirror ota whose one high-impedance node is REF, so the decoupling
+* capacitor is its compensation. every output-stage gate hangs on a diode referred to its
+* own rail, which leaves only drain conductance to carry supply ripple into REF.
 .subckt hall_refbuf_amp VDD VSS INP INN OUT IB
 
 * bias
 xmb IB IB VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; unit
 xmt tail IB VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; 10 uA tail
-xmpbn pb IB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; 5 uA
-xmpb pb pb VDD VDD sg13_hv_pmos w=2u l=2u ng=1 ; pmos reference
 
 * input stage
-xm1 dn INN tail VSS sg13_hv_nmos w=2u l=2u ng=1 ; low w/l drops the tail node, keeps xm2 saturated at ff_hot
-xm2 gn INP tail VSS sg13_hv_nmos w=2u l=2u ng=1 ; low w/l drops the tail node, keeps xm2 saturated at ff_hot
-xm3 d d VDD VDD sg13_hv_pmos w=4u l=1u ng=1 ; same density as xm6
-xm4 g d VDD VDD sg13_hv_pmos w=4u l=1u ng=1 ; same density as xm6
+xm1 d1 INN tail VSS sg13_hv_nmos w=40u l=2u ng=4 ; wide for weak inversion, gm near 0.15 mS at 5 uA
+xm2 d2 INP tail VSS sg13_hv_nmos w=40u l=2u ng=4 ; wide for weak inversion, gm near 0.15 mS at 5 uA
+xm3 d1 d1 VDD VDD sg13_hv_pmos w=4u l=2u ng=1 ; unit
+xm4 d2 d2 VDD VDD sg13_hv_pmos w=4u l=2u ng=1 ; unit
 
-* class-ab control
-* The floating pair sits in series with xm4 and xm2, so it carries exactly half the
-* tail current and adds no current of its own to the high-impedance nodes.
-xmpab gn vbp g VDD sg13_hv_pmos w=4u l=1u ng=1 ; 2.5 uA, matches xmrp2
-xmnab g vbn gn VSS sg13_hv_nmos w=2u l=1u ng=1 ; 2.5 uA, matches xmrn2
-xmpabd dn vbp d VDD sg13_hv_pmos w=4u l=1u ng=1 ; dummy pair, equal drain voltages on xm1 and xm2
-xmnabd d vbn dn VSS sg13_hv_nmos w=2u l=1u ng=1 ; dummy pair, equal drain voltages on xm1 and xm2
+* output mirrors, b = 6
+* the gain sets how much of the sampling charge reaches REF, not the decoupling
+xm5 OUT d2 VDD VDD sg13_hv_pmos w=24u l=2u ng=6 ; six units, sources 30 uA
+xm6 d3 d1 VDD VDD sg13_hv_pmos w=24u l=2u ng=6 ; six units
+xm7 d3 d3 VSS VSS sg13_hv_nmos w=12u l=2u ng=3 ; three units
+xm8 OUT d3 VSS VSS sg13_hv_nmos w=12u l=2u ng=3 ; three units, sinks 30 uA
 
-* translinear references, 30 uA quiescent in xm6 and xm7
-xmrn1 vbn pb VDD VDD sg13_hv_pmos w=1u l=2u ng=1 ; 2.5 uA
-xmrn2 vbn vbn rn VSS sg13_hv_nmos w=2u l=1u ng=1 ; replica of xmnab
-xmrn3 rn rn VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; replica of xm7, 1/12
-xmrp1 vbp IB VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 ; 2.5 uA
-xmrp2 vbp vbp rp VDD sg13_hv_pmos w=4u l=1u ng=1 ; replica of xmpab
-xmrp3 rp rp VDD VDD sg13_hv_pmos w=2u l=1u ng=1 ; replica of xm6, 1/12
+* wire loads
+xwt tail VSS cparasitic c=5f
+xwd1 d1 VSS cparasitic c=10f ; pair to xm6
+xwd2 d2 VSS cparasitic c=10f ; pair to xm5
+xwd3 d3 VSS cparasitic c=10f ; xm6 to the nmos mirror
+.ends
 
-* push-pull output
-xm6 OUT g VDD VDD sg13_hv_pmos w=24u l=1u ng=6 ; sources 50 uA with margin
-xm7 OUT gn VSS VSS sg13_hv_nmos w=12u l=2u ng=6 ; sinks 50 uA with margin, long l raises gn at ff_hot
+* 50 pF of decoupling on REF, twenty 2.5 pF units. it sets A6's unity gain near 1.5 MHz
+* and shunts what supply ripple the output stage passes.
+.subckt hall_refbuf_dec REF VSS
+xc1 REF VSS cap_cmim w=40.8u l=40.8u ; unit
+xc2 REF VSS cap_cmim w=40.8u l=40.8u
+xc3 REF VSS cap_cmim w=40.8u l=40.8u
+xc4 REF VSS cap_cmim w=40.8u l=40.8u
+xc5 REF VSS cap_cmim w=40.8u l=40.8u
+xc6 REF VSS cap_cmim w=40.8u l=40.8u
+xc7 REF VSS cap_cmim w=40.8u l=40.8u
+xc8 REF VSS cap_cmim w=40.8u l=40.8u
+xc9 REF VSS cap_cmim w=40.8u l=40.8u
+xc10 REF VSS cap_cmim w=40.8u l=40.8u
+xc11 REF VSS cap_cmim w=40.8u l=40.8u
+xc12 REF VSS cap_cmim w=40.8u l=40.8u
+xc13 REF VSS cap_cmim w=40.8u l=40.8u
+xc14 REF VSS cap_cmim w=40.8u l=40.8u
+xc15 REF VSS cap_cmim w=40.8u l=40.8u
+xc16 REF VSS cap_cmim w=40.8u l=40.8u
+xc17 REF VSS cap_cmim w=40.8u l=40.8u
+xc18 REF VSS cap_cmim w=40.8u l=40.8u
+xc19 REF VSS cap_cmim w=40.8u l=40.8u
+xc20 REF VSS cap_cmim w=40.8u l=40.8u
 
-* miller compensation
-xrz1 g z1 VSS rppd w=1u l=8u b=0 ; 2 kOhm
-xrz2 gn z2 VSS rppd w=1u l=8u b=0 ; 2 kOhm
-xcc1 z1 OUT cap_cmim w=45u l=45u ; 3 pF, 0.7 MHz unity gain with 20 pF
-xcc2 z2 OUT cap_cmim w=45u l=45u ; 3 pF
+* wire loads
+xwdec REF VSS cparasitic c=100f ; strap across the array, about 500 um
 .ends

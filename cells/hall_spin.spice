@@ -59,4 +59,10 @@ xwbh BH VSS cparasitic c=200f
 xwbhs BHS VSS cparasitic c=100f
 xwinp INP VSS cparasitic c=80f
 xwinn INN VSS cparasitic c=80f
+xwnbh1 nbh1 VSS cparasitic c=15f ; gate lines along the bias and kelvin switches
+xwnbh2 nbh2 VSS cparasitic c=15f
+xwnbh3 nbh3 VSS cparasitic c=15f
+xwnbh4 nbh4 VSS cparasitic c=15f
+xwnsa nsa VSS cparasitic c=10f
+xwnsb nsb VSS cparasitic c=10f
 .ends hall_spin

@@ -153,3 +153,20 @@ Drift in one deck
    d_cosim's Icarus runs once a deck, so the second and third transients of a deck that
    steps the temperature left the sequencer stopped. drift became a command bench,
    ``bench/drift.py``, that runs one ngspice process a temperature.
+
+Spin run time
+   The typical spin run takes 314 CPU-seconds with 1 aF on every node: 20428 time points,
+   29 % of them rejected, and 3.6 Newton iterations a point, with 80 % of the time spent
+   loading the device models. Changing the integration settings on that run gave little
+   (same deck, cshunt on, one ngspice thread). ``reltol=3e-4`` stopped on its time step at
+   35 us. ``trtol=12`` cut the iterations by 13 % and moved the held output by 1 uV.
+   ``abstol=1e-10 vntol=1e-5`` cut them by 5 %. The trapezoidal method cut them by 21 % but
+   moved the held output at 0 mT from 132.9 to 149.2 uV. ``itl4=30`` changed nothing. The
+   settings stay as they are, and spin stays above 3 CPU-minutes.
+
+Extracted in-amp in the whole circuit
+   With hall_inamp's extracted netlist (5.4 pF of wiring capacitance in 117000 um2) the
+   typical spin run took 789 CPU-seconds against 419 for the schematic, both measured on a
+   loaded machine, with 8.309 mV/mT and 0.38 uV. At that cost the whole-circuit rows would
+   take about twice the CI budget, so they still simulate the schematic in-amp, and the
+   drawn block is signed off in its own configuration.

@@ -73,3 +73,16 @@ def test_other_failures_are_not_repeated(stub):
     with pytest.raises(RunError):
         frontend_run.run_deck(folder, "case", DECK, ["value_b"])
     assert len(list(folder.glob("*.sp"))) == 1
+
+
+def test_hall_coefficient_follows_the_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TC_HALL", raising=False)
+    assert frontend_run.run_params()[1].endswith(" tc_hall=0")
+    monkeypatch.setenv("SIGNOFF_TC_HALL", "1")
+    assert frontend_run.run_params()[1].endswith(" tc_hall=1")
+
+
+def test_garbled_hall_coefficient_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TC_HALL", "yes")
+    with pytest.raises(RunError):
+        frontend_run.run_params()

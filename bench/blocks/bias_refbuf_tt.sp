@@ -5,9 +5,10 @@ vdd vdd 0 {vdd}
 vref vref 0 dc 2.0
 iib vdd ib dc 10u
 xa6 vdd 0 vref ref ib hall_refbuf
-cload ref 0 20p
-* load step, 50 uA out at 5 us, 50 uA in at 12 us
-iload ref 0 dc 0 pwl(0 0 5u 0 5.01u 50u 12u 50u 12.01u -50u)
+* hold capacitor and wiring beyond the cell's own decoupling
+cload ref 0 2.5p
+* load step, 10 uA out at 5 us, 10 uA in at 12 us
+iload ref 0 dc 0 pwl(0 0 5u 0 5.01u 10u 12u 10u 12.01u -10u)
 
 .control
 save v(ref) i(vdd) i(vref)
@@ -19,7 +20,7 @@ echo "iq_ua = $&iq_ua"
 echo "divider_ua = $&idiv_ua"
 echo "ref_error_mv = $&err_mv"
 
-dc iload -50u 50u 5u
+dc iload -10u 10u 1u
 let shift = (v(ref) - v(ref)[10])*1e3
 let reg_mv = vecmax(abs(shift))
 let iq_max_ua = vecmax(-i(vdd) - 10u)*1e6

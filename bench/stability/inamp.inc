@@ -47,47 +47,42 @@ xr3b_1 O1 r3b_1 VSS rppd w=2u l=77u
 xr3b_2 r3b_1 r3b_2 VSS rppd w=2u l=77u
 xr3b_3 r3b_2 r3b_3 VSS rppd w=2u l=77u
 xr3b_4 r3b_3 x3p VSS rppd w=2u l=77u
-xrta0_1 x3n sa0 VSS rppd w=2u l=6u
-xtna0 x3n tn0 sa0 VSS sg13_hv_nmos w=40u l=0.5u ng=4
-xtpa0 x3n T0 sa0 VDD sg13_hv_pmos w=40u l=0.5u ng=4
-xrta1_1 sa0 rta1_1 VSS rppd w=2u l=6u
-xrta1_2 rta1_1 sa1 VSS rppd w=2u l=6u
-xtna1 sa0 tn1 sa1 VSS sg13_hv_nmos w=40u l=0.5u ng=4
-xtpa1 sa0 T1 sa1 VDD sg13_hv_pmos w=40u l=0.5u ng=4
-xrta2_1 sa1 rta2_1 VSS rppd w=2u l=6u
-xrta2_2 rta2_1 rta2_2 VSS rppd w=2u l=6u
-xrta2_3 rta2_2 rta2_3 VSS rppd w=2u l=6u
-xrta2_4 rta2_3 sa2 VSS rppd w=2u l=6u
+xrta0_1 x3n sa0 VSS rppd w=2u l=6.22u
+xtna0 x3n tn0 sa0 VSS sg13_hv_nmos w=160u l=0.5u ng=16
+xrta1_1 sa0 rta1_1 VSS rppd w=2u l=6.22u
+xrta1_2 rta1_1 sa1 VSS rppd w=2u l=6.22u
+xtna1 sa0 tn1 sa1 VSS sg13_hv_nmos w=80u l=0.5u ng=8
+xrta2_1 sa1 rta2_1 VSS rppd w=2u l=6.22u
+xrta2_2 rta2_1 rta2_2 VSS rppd w=2u l=6.22u
+xrta2_3 rta2_2 rta2_3 VSS rppd w=2u l=6.22u
+xrta2_4 rta2_3 sa2 VSS rppd w=2u l=6.22u
 xtna2 sa1 tn2 sa2 VSS sg13_hv_nmos w=40u l=0.5u ng=4
-xtpa2 sa1 T2 sa2 VDD sg13_hv_pmos w=40u l=0.5u ng=4
-xrta3_1 sa2 rta3_1 VSS rppd w=2u l=6u
-xrta3_2 rta3_1 rta3_2 VSS rppd w=2u l=6u
-xrta3_3 rta3_2 rta3_3 VSS rppd w=2u l=6u
-xrta3_4 rta3_3 rta3_4 VSS rppd w=2u l=6u
-xrta3_5 rta3_4 rta3_5 VSS rppd w=2u l=6u
-xrta3_6 rta3_5 rta3_6 VSS rppd w=2u l=6u
-xrta3_7 rta3_6 rta3_7 VSS rppd w=2u l=6u
-xrta3_8 rta3_7 sa3 VSS rppd w=2u l=6u
-xtna3 sa2 tn3 sa3 VSS sg13_hv_nmos w=40u l=0.5u ng=4
-xtpa3 sa2 T3 sa3 VDD sg13_hv_pmos w=40u l=0.5u ng=4
-xrta4_1 sa3 rta4_1 VSS rppd w=2u l=6u
-xrta4_2 rta4_1 rta4_2 VSS rppd w=2u l=6u
-xrta4_3 rta4_2 rta4_3 VSS rppd w=2u l=6u
-xrta4_4 rta4_3 rta4_4 VSS rppd w=2u l=6u
-xrta4_5 rta4_4 rta4_5 VSS rppd w=2u l=6u
-xrta4_6 rta4_5 rta4_6 VSS rppd w=2u l=6u
-xrta4_7 rta4_6 rta4_7 VSS rppd w=2u l=6u
-xrta4_8 rta4_7 rta4_8 VSS rppd w=2u l=6u
-xrta4_9 rta4_8 rta4_9 VSS rppd w=2u l=6u
-xrta4_10 rta4_9 rta4_10 VSS rppd w=2u l=6u
-xrta4_11 rta4_10 rta4_11 VSS rppd w=2u l=6u
-xrta4_12 rta4_11 rta4_12 VSS rppd w=2u l=6u
-xrta4_13 rta4_12 rta4_13 VSS rppd w=2u l=6u
-xrta4_14 rta4_13 rta4_14 VSS rppd w=2u l=6u
-xrta4_15 rta4_14 rta4_15 VSS rppd w=2u l=6u
-xrta4_16 rta4_15 sa4 VSS rppd w=2u l=6u
-xtna4 sa3 tn4 sa4 VSS sg13_hv_nmos w=40u l=0.5u ng=4
-xtpa4 sa3 T4 sa4 VDD sg13_hv_pmos w=40u l=0.5u ng=4
+xrta3_1 sa2 rta3_1 VSS rppd w=2u l=6.22u
+xrta3_2 rta3_1 rta3_2 VSS rppd w=2u l=6.22u
+xrta3_3 rta3_2 rta3_3 VSS rppd w=2u l=6.22u
+xrta3_4 rta3_3 rta3_4 VSS rppd w=2u l=6.22u
+xrta3_5 rta3_4 rta3_5 VSS rppd w=2u l=6.22u
+xrta3_6 rta3_5 rta3_6 VSS rppd w=2u l=6.22u
+xrta3_7 rta3_6 rta3_7 VSS rppd w=2u l=6.22u
+xrta3_8 rta3_7 sa3 VSS rppd w=2u l=6.22u
+xtna3 sa2 tn3 sa3 VSS sg13_hv_nmos w=20u l=0.5u ng=2
+xrta4_1 sa3 rta4_1 VSS rppd w=2u l=6.22u
+xrta4_2 rta4_1 rta4_2 VSS rppd w=2u l=6.22u
+xrta4_3 rta4_2 rta4_3 VSS rppd w=2u l=6.22u
+xrta4_4 rta4_3 rta4_4 VSS rppd w=2u l=6.22u
+xrta4_5 rta4_4 rta4_5 VSS rppd w=2u l=6.22u
+xrta4_6 rta4_5 rta4_6 VSS rppd w=2u l=6.22u
+xrta4_7 rta4_6 rta4_7 VSS rppd w=2u l=6.22u
+xrta4_8 rta4_7 rta4_8 VSS rppd w=2u l=6.22u
+xrta4_9 rta4_8 rta4_9 VSS rppd w=2u l=6.22u
+xrta4_10 rta4_9 rta4_10 VSS rppd w=2u l=6.22u
+xrta4_11 rta4_10 rta4_11 VSS rppd w=2u l=6.22u
+xrta4_12 rta4_11 rta4_12 VSS rppd w=2u l=6.22u
+xrta4_13 rta4_12 rta4_13 VSS rppd w=2u l=6.22u
+xrta4_14 rta4_13 rta4_14 VSS rppd w=2u l=6.22u
+xrta4_15 rta4_14 rta4_15 VSS rppd w=2u l=6.22u
+xrta4_16 rta4_15 sa4 VSS rppd w=2u l=6.22u
+xtna4 sa3 tn4 sa4 VSS sg13_hv_nmos w=10u l=0.5u ng=1
 xr4a_1 sa4 r4a_1 VSS rppd w=2u l=77u
 xr4a_2 r4a_1 r4a_2 VSS rppd w=2u l=77u
 xr4a_3 r4a_2 r4a_3 VSS rppd w=2u l=77u
@@ -103,47 +98,42 @@ xr4a_12 r4a_11 r4a_12 VSS rppd w=2u l=77u
 xr4a_13 r4a_12 r4a_13 VSS rppd w=2u l=77u
 xr4a_14 r4a_13 r4a_14 VSS rppd w=2u l=77u
 xr4a_15 r4a_14 VA VSS rppd w=2u l=77u
-xrtb0_1 x3p sb0 VSS rppd w=2u l=6u
-xtnb0 x3p tn0 sb0 VSS sg13_hv_nmos w=40u l=0.5u ng=4
-xtpb0 x3p T0 sb0 VDD sg13_hv_pmos w=40u l=0.5u ng=4
-xrtb1_1 sb0 rtb1_1 VSS rppd w=2u l=6u
-xrtb1_2 rtb1_1 sb1 VSS rppd w=2u l=6u
-xtnb1 sb0 tn1 sb1 VSS sg13_hv_nmos w=40u l=0.5u ng=4
-xtpb1 sb0 T1 sb1 VDD sg13_hv_pmos w=40u l=0.5u ng=4
-xrtb2_1 sb1 rtb2_1 VSS rppd w=2u l=6u
-xrtb2_2 rtb2_1 rtb2_2 VSS rppd w=2u l=6u
-xrtb2_3 rtb2_2 rtb2_3 VSS rppd w=2u l=6u
-xrtb2_4 rtb2_3 sb2 VSS rppd w=2u l=6u
+xrtb0_1 x3p sb0 VSS rppd w=2u l=6.22u
+xtnb0 x3p tn0 sb0 VSS sg13_hv_nmos w=160u l=0.5u ng=16
+xrtb1_1 sb0 rtb1_1 VSS rppd w=2u l=6.22u
+xrtb1_2 rtb1_1 sb1 VSS rppd w=2u l=6.22u
+xtnb1 sb0 tn1 sb1 VSS sg13_hv_nmos w=80u l=0.5u ng=8
+xrtb2_1 sb1 rtb2_1 VSS rppd w=2u l=6.22u
+xrtb2_2 rtb2_1 rtb2_2 VSS rppd w=2u l=6.22u
+xrtb2_3 rtb2_2 rtb2_3 VSS rppd w=2u l=6.22u
+xrtb2_4 rtb2_3 sb2 VSS rppd w=2u l=6.22u
 xtnb2 sb1 tn2 sb2 VSS sg13_hv_nmos w=40u l=0.5u ng=4
-xtpb2 sb1 T2 sb2 VDD sg13_hv_pmos w=40u l=0.5u ng=4
-xrtb3_1 sb2 rtb3_1 VSS rppd w=2u l=6u
-xrtb3_2 rtb3_1 rtb3_2 VSS rppd w=2u l=6u
-xrtb3_3 rtb3_2 rtb3_3 VSS rppd w=2u l=6u
-xrtb3_4 rtb3_3 rtb3_4 VSS rppd w=2u l=6u
-xrtb3_5 rtb3_4 rtb3_5 VSS rppd w=2u l=6u
-xrtb3_6 rtb3_5 rtb3_6 VSS rppd w=2u l=6u
-xrtb3_7 rtb3_6 rtb3_7 VSS rppd w=2u l=6u
-xrtb3_8 rtb3_7 sb3 VSS rppd w=2u l=6u
-xtnb3 sb2 tn3 sb3 VSS sg13_hv_nmos w=40u l=0.5u ng=4
-xtpb3 sb2 T3 sb3 VDD sg13_hv_pmos w=40u l=0.5u ng=4
-xrtb4_1 sb3 rtb4_1 VSS rppd w=2u l=6u
-xrtb4_2 rtb4_1 rtb4_2 VSS rppd w=2u l=6u
-xrtb4_3 rtb4_2 rtb4_3 VSS rppd w=2u l=6u
-xrtb4_4 rtb4_3 rtb4_4 VSS rppd w=2u l=6u
-xrtb4_5 rtb4_4 rtb4_5 VSS rppd w=2u l=6u
-xrtb4_6 rtb4_5 rtb4_6 VSS rppd w=2u l=6u
-xrtb4_7 rtb4_6 rtb4_7 VSS rppd w=2u l=6u
-xrtb4_8 rtb4_7 rtb4_8 VSS rppd w=2u l=6u
-xrtb4_9 rtb4_8 rtb4_9 VSS rppd w=2u l=6u
-xrtb4_10 rtb4_9 rtb4_10 VSS rppd w=2u l=6u
-xrtb4_11 rtb4_10 rtb4_11 VSS rppd w=2u l=6u
-xrtb4_12 rtb4_11 rtb4_12 VSS rppd w=2u l=6u
-xrtb4_13 rtb4_12 rtb4_13 VSS rppd w=2u l=6u
-xrtb4_14 rtb4_13 rtb4_14 VSS rppd w=2u l=6u
-xrtb4_15 rtb4_14 rtb4_15 VSS rppd w=2u l=6u
-xrtb4_16 rtb4_15 sb4 VSS rppd w=2u l=6u
-xtnb4 sb3 tn4 sb4 VSS sg13_hv_nmos w=40u l=0.5u ng=4
-xtpb4 sb3 T4 sb4 VDD sg13_hv_pmos w=40u l=0.5u ng=4
+xrtb3_1 sb2 rtb3_1 VSS rppd w=2u l=6.22u
+xrtb3_2 rtb3_1 rtb3_2 VSS rppd w=2u l=6.22u
+xrtb3_3 rtb3_2 rtb3_3 VSS rppd w=2u l=6.22u
+xrtb3_4 rtb3_3 rtb3_4 VSS rppd w=2u l=6.22u
+xrtb3_5 rtb3_4 rtb3_5 VSS rppd w=2u l=6.22u
+xrtb3_6 rtb3_5 rtb3_6 VSS rppd w=2u l=6.22u
+xrtb3_7 rtb3_6 rtb3_7 VSS rppd w=2u l=6.22u
+xrtb3_8 rtb3_7 sb3 VSS rppd w=2u l=6.22u
+xtnb3 sb2 tn3 sb3 VSS sg13_hv_nmos w=20u l=0.5u ng=2
+xrtb4_1 sb3 rtb4_1 VSS rppd w=2u l=6.22u
+xrtb4_2 rtb4_1 rtb4_2 VSS rppd w=2u l=6.22u
+xrtb4_3 rtb4_2 rtb4_3 VSS rppd w=2u l=6.22u
+xrtb4_4 rtb4_3 rtb4_4 VSS rppd w=2u l=6.22u
+xrtb4_5 rtb4_4 rtb4_5 VSS rppd w=2u l=6.22u
+xrtb4_6 rtb4_5 rtb4_6 VSS rppd w=2u l=6.22u
+xrtb4_7 rtb4_6 rtb4_7 VSS rppd w=2u l=6.22u
+xrtb4_8 rtb4_7 rtb4_8 VSS rppd w=2u l=6.22u
+xrtb4_9 rtb4_8 rtb4_9 VSS rppd w=2u l=6.22u
+xrtb4_10 rtb4_9 rtb4_10 VSS rppd w=2u l=6.22u
+xrtb4_11 rtb4_10 rtb4_11 VSS rppd w=2u l=6.22u
+xrtb4_12 rtb4_11 rtb4_12 VSS rppd w=2u l=6.22u
+xrtb4_13 rtb4_12 rtb4_13 VSS rppd w=2u l=6.22u
+xrtb4_14 rtb4_13 rtb4_14 VSS rppd w=2u l=6.22u
+xrtb4_15 rtb4_14 rtb4_15 VSS rppd w=2u l=6.22u
+xrtb4_16 rtb4_15 sb4 VSS rppd w=2u l=6.22u
+xtnb4 sb3 tn4 sb4 VSS sg13_hv_nmos w=10u l=0.5u ng=1
 xr4b_1 sb4 r4b_1 VSS rppd w=2u l=77u
 xr4b_2 r4b_1 r4b_2 VSS rppd w=2u l=77u
 xr4b_3 r4b_2 r4b_3 VSS rppd w=2u l=77u

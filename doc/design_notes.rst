@@ -71,6 +71,40 @@ Averager phase margin
    Nulling resistors below 1/gm2 gave A5 40.6 degrees, and the 12 pF behind the reset switch
    gave A4 47.6 degrees. Longer nulling resistors and 4 pF of Cc for A4 fixed both.
 
+Trim law bent by the bypass switches
+   With equal 40 um switches every bit stepped by its units less one on-resistance of about
+   55 Ohm, so bit 0 gave 0.46 % against 0.5 % and the law missed by 0.19 % at tt. The
+   bypass switches now halve in width from bit 0 (160 um) to bit 4 (10 um), so every bit
+   loses the same on-resistance a unit, and the 6.22 um unit is 0.5 % of R4 plus that
+   resistance. trim_law is 0.02 to 0.11 % over the corners, extracted.
+
+PMOS half of the trim switches carried no current
+   At the 1.1 V of the R4 trim nodes the high-voltage PMOS is off, and a transmission gate
+   measured the same as its NMOS alone at every corner. The PMOS was removed, which leaves
+   less capacitance at A3's input.
+
+MIM capacitor over the device area limit
+   The 89 um Miller capacitors of A1 and A2 broke MIM.g (5625 um2 a device). Each is now two
+   63 um halves in parallel.
+
+Via pads under the minimum metal area
+   Via-stack pads on Metal2 and Metal4 broke M2.d and M4.d in 448 places. Each via now gets a
+   0.3 by 0.5 um patch on the intermediate metal.
+
+Latch-up distance in wide PMOS fingers
+   LU.a failed in the 20 um PMOS fingers, whose only tie was a 1 um tap at one corner. Every
+   device now has taps of full finger height on both sides.
+
+Port labels off the metal
+   Ports on a single channel had a 0.2 um trunk with the label beside it, so LVS found INP,
+   INN, REF and T0 to T4 without their devices. Trunks now run 1 um past the last track,
+   with the label on them.
+
+Extracted trim bench twenty times slower
+   The 2795 coupling capacitors of the extracted in-amp fill the Sparse matrix even in DC,
+   so a code took 25 s. The trim bench uses KLU, which gives the same figure to 1e-7 in a
+   tenth of the time.
+
 Whole circuit
 -------------
 

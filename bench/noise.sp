@@ -17,8 +17,8 @@ vb b 0 0
 * Newton alone does not find the reset state of the sequencer's flip-flops and the
 * driver's latches, and ngspice's transient fallback leaves the matrix open. These
 * nodesets are the node voltages at the end of a 30 us power-up at tt with reset held.
-* They only steer the first iterations, so the operating point is exact; rail values
-* follow the corner's supplies.
+* They only steer the first iterations, so the operating point is exact. The rail
+* values are those of tt (3.3 V and 1.2 V) at every corner.
 * plate and pins
 .nodeset v(c1)=2.001 v(c2)=0.998 v(c3)=0.004 v(c4)=1.002
 .nodeset v(clk)=0 v(out)=1.491 v(outref)=1.491 v(pc1)=2.001

@@ -115,19 +115,12 @@ def out_glitch(waves, enables, after, vdd):
         raise ValueError("a sample is not finite")
 
     half = vdd / 2
-    windows, start = [], time[0] if level[0] < half else None
-    for index in range(1, len(time)):
-        low, high = level[index - 1], level[index]
-        if (low < half) == (high < half):
-            continue
-        moment = time[index - 1] + (half - low) / (high - low) * (time[index] - time[index - 1])
-        if high < half:
-            start = moment
-        elif start is not None:
-            windows.append((start, moment))
-            start = None
-    if start is not None:
-        windows.append((start, time[-1]))
+    windows = []
+    start = time[0] if level[0] < half else spin_edges.crossing(time, level, half, False, time[0], math.inf)
+    while start is not None:
+        end = spin_edges.crossing(time, level, half, True, start, math.inf)
+        windows.append((start, time[-1] if end is None else end))
+        start = None if end is None else spin_edges.crossing(time, level, half, False, end, math.inf)
     windows = [(begin, end) for begin, end in windows if begin >= after]
     if not windows:
         raise ValueError(f"A5 never holds after {after * 1e6:.1f} us")

@@ -15,6 +15,12 @@ stability: loop gain of every amplifier with a tian probe
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
+* 1 Tohm from every node to ground gives the floating summing and hold nodes a dc path.
+* without it Newton, gmin and source stepping all fail once every loop is in one deck.
+* the highest resistance on those nodes is 1 Gohm, so loop gains move by 0.1 %; the
+* margins at 1e12 and 1e13 agree within 0.01 deg at tt.
+.option rshunt=1e12
+
 .control
 * a failed operating point must void the run instead of falling back to a transient
 optran 1 1 1 1f 1f 0
@@ -31,6 +37,8 @@ foreach enable a0_ebh1 a0_ebh2 a0_ebh3 a0_ebh4 a0_ebl1 a0_ebl2 a0_ebl3 a0_ebl4 a
   end
 end
 echo "enables_off_rail = $&off_rail"
+* kept as a variable, since the vector stays in the operating point's plot
+set off_rail_count = $&off_rail
 
 ac dec 20 10 1g
 alterparam tian_v = 0
@@ -57,7 +65,7 @@ foreach loop a0 a0open a6 a6sink a1 a2 a3 a4rst a4xfer a4hold a5
     let pm_min = pm
   end
 end
-if off_rail eq 0
+if $off_rail_count eq 0
   echo "pm_min_deg = $&pm_min"
 end
 .endc

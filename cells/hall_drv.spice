@@ -153,11 +153,12 @@ xthi nth eth VDD VSS hall_drv_inv
 xaz eaz AZ VDD VSS hall_drv_dly
 xth eth TH VDD VSS hall_drv_dly
 
-* phases delayed on both edges, so the matrix opens after every sampling switch
-xmd0 p0 q0 VDD VSS hall_drv_dly wup=0.5u lup=6u ldn=20u
-xmd1 p1 q1 VDD VSS hall_drv_dly wup=0.5u lup=6u ldn=20u
-xmd2 p2 q2 VDD VSS hall_drv_dly wup=0.5u lup=6u ldn=20u
-xmd3 p3 q3 VDD VSS hall_drv_dly wup=0.5u lup=6u ldn=20u
+* phases delayed on both edges, so the matrix opens after every sampling switch. the
+* 7 um pull-up keeps the opening delay above 50 ns with ff devices at -40 c
+xmd0 p0 q0 VDD VSS hall_drv_dly wup=0.5u lup=7u ldn=20u
+xmd1 p1 q1 VDD VSS hall_drv_dly wup=0.5u lup=7u ldn=20u
+xmd2 p2 q2 VDD VSS hall_drv_dly wup=0.5u lup=7u ldn=20u
+xmd3 p3 q3 VDD VSS hall_drv_dly wup=0.5u lup=7u ldn=20u
 xmh0n r q0 nbh1 VDD VSS hall_drv_nand2
 xmh1n r q1 nbh2 VDD VSS hall_drv_nand2
 xmh2n r q2 nbh3 VDD VSS hall_drv_nand2

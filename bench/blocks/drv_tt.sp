@@ -1,7 +1,7 @@
 hall_drv block testbench: reset, then one frame of sequencer outputs
 .include ../../cells/hall_drv.spice
 
-.options method=gear
+.options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
@@ -23,6 +23,17 @@ rtrk strk trk 1k
 rxfer sxfer xfer 1k
 rrint srint rint 1k
 rsh ssh sh 1k
+
+* input wiring as in hall_frontend_core. without it the 1 kohm and the shifter's
+* few ff make a picosecond node that stalls the time step on an edge
+cwph0 ph0 0 20f
+cwph1 ph1 0 20f
+cwph2 ph2 0 20f
+cwph3 ph3 0 20f
+cwtrk trk 0 20f
+cwxfer xfer 0 20f
+cwrint rint 0 20f
+cwsh sh 0 20f
 
 xdrv vdd 0 vddd ph0 ph1 ph2 ph3 trk xfer rint sh bh1 bh2 bh3 bh4 bl1 bl2 bl3 bl4 sa sb
 + lva0 lva1 lva2 lva3 lref0 lref1 lref2 lref3 rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3 az th hall_drv

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole front end from reset: two frames at 0 mT and one at +10 mT, averaged output and switch ordering."""
+"""Whole front end from reset: a frame at 0 mT and one at +10 mT, averaged output and switch ordering."""
 import math
 import os
 import sys
@@ -10,13 +10,13 @@ from frontend_run import OPTIONS, PLATE_UV_PER_MT, RunError
 
 FIELD_MT = 10.0
 T_FRAME = 40e-6
-NAMES = ("spin_out_f0", "spin_out_f1", "spin_out_f2", "spin_valid", "spin_isupply", "spin_iplate")
+NAMES = ("spin_out_f0", "spin_out_f1", "spin_valid", "spin_isupply", "spin_iplate")
 ENABLES = ("ebh1 ebh2 ebh3 ebh4 ebl1 ebl2 ebl3 ebl4 esa esb az th "
            "lva0 lva1 lva2 lva3 lref0 lref1 lref2 lref3 rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3").split()
 
 BODY = f"""\
-* field steps at the start of frame 2
-vb b 0 pwl(0 0 {{t_run+2*t_frame+0.5u}} 0 {{t_run+2*t_frame+0.6u}} {FIELD_MT:g})
+* field steps at the start of frame 1
+vb b 0 pwl(0 0 {{t_run+t_frame+0.5u}} 0 {{t_run+t_frame+0.6u}} {FIELD_MT:g})
 
 .csparam t_run={{t_run}}
 {OPTIONS}
@@ -25,24 +25,21 @@ vb b 0 pwl(0 0 {{t_run+2*t_frame+0.5u}} 0 {{t_run+2*t_frame+0.6u}} {FIELD_MT:g})
 save v(out) v(outref) v(valid) v(clk) v(b) v(xfe.xcore.va) v(xfe.xcore.bh) v(xfe.xcore.bhs)
 + i(vdd) i(vddd) i(vc1) i(vc2) i(vc3) i(vc4) v(xfe.ph0) v(xfe.ph1) v(xfe.ph2) v(xfe.ph3)
 + {" ".join(f"v(xfe.xcore.{name})" for name in ENABLES)}
-tran 50n 165u 0 500n uic
+tran 50n 125u 0 500n uic
 
-* held output of frames 0 to 2, read in the next frame while a5 holds. the field
-* steps at the frame boundary, so frame 2 is a whole frame at +10 mT
+* held output of frames 0 and 1, read in the next frame while a5 holds. the field
+* steps at the frame boundary, so frame 1 is a whole frame at +10 mT
 let us = 1e-6
 let w0a = t_run + 62*us
 let w0b = t_run + 78*us
-let w1a = t_run + 102*us
-let w1b = t_run + 118*us
-let w2a = t_run + 131*us
-let w2b = t_run + 139*us
-let isa = t_run + 80*us
-let isb = t_run + 120*us
+let w1a = t_run + 91*us
+let w1b = t_run + 99*us
+let isa = t_run + 40*us
+let isb = t_run + 80*us
 let dout = v(out) - v(outref)
 meas tran out_f0 avg dout from=$&w0a to=$&w0b
 meas tran out_f1 avg dout from=$&w1a to=$&w1b
-meas tran out_f2 avg dout from=$&w2a to=$&w2b
-meas tran valid_end find v(valid) at=$&w2b
+meas tran valid_end find v(valid) at=$&w1b
 
 * supply current over frame 1, and the plate current that is taken from it
 let iplate = (abs(i(vc1)) + abs(i(vc2)) + abs(i(vc3)) + abs(i(vc4))) / 2
@@ -51,7 +48,6 @@ meas tran isup avg isupply from=$&isa to=$&isb
 meas tran iplt avg iplate from=$&isa to=$&isb
 echo "spin_out_f0 = $&out_f0"
 echo "spin_out_f1 = $&out_f1"
-echo "spin_out_f2 = $&out_f2"
 echo "spin_valid = $&valid_end"
 echo "spin_isupply = $&isup"
 echo "spin_iplate = $&iplt"
@@ -68,19 +64,18 @@ wrdata spin_waves.txt v(clk) v(b) v(out) v(outref) v(xfe.xcore.va) v(xfe.xcore.b
 
 
 def figures(values, field_mt=FIELD_MT):
-    """Rows of the run from the held outputs (V) of frames 0 to 2 and the currents (A) over frame 1."""
+    """Rows of the run from the held outputs (V) of frames 0 and 1 and the currents (A) over frame 1."""
     try:
-        step = values["spin_out_f2"] - values["spin_out_f1"]
+        step = values["spin_out_f1"] - values["spin_out_f0"]
         gain = step / (field_mt * PLATE_UV_PER_MT * 1e-6)
         if not gain > 0:
             raise RunError(f"chain gain {gain:.5g} is not positive: field or output swapped")
         return {
-            "out_0mt_mv": values["spin_out_f1"] * 1e3,
-            "out_10mt_mv": values["spin_out_f2"] * 1e3,
-            "first_0mt_mv": values["spin_out_f0"] * 1e3,
+            "out_0mt_mv": values["spin_out_f0"] * 1e3,
+            "out_10mt_mv": values["spin_out_f1"] * 1e3,
             "chain_gain": gain,
             "sens_mv_per_mt": step / field_mt * 1e3,
-            "offset_uv": abs(values["spin_out_f1"]) / gain * 1e6,
+            "offset_uv": abs(values["spin_out_f0"]) / gain * 1e6,
             "idd_ma": (values["spin_isupply"] - values["spin_iplate"]) * 1e3,
             "plate_ma": values["spin_iplate"] * 1e3,
             "valid_v": values["spin_valid"],
@@ -137,7 +132,7 @@ def out_glitch(waves, enables, after, vdd):
 
 
 def deck_text(circuit):
-    return frontend_run.deck_text("spin: whole front end from reset, two frames at 0 mT and one at +10 mT",
+    return frontend_run.deck_text("spin: whole front end from reset, a frame at 0 mT and one at +10 mT",
                                   circuit, frontend_run.run_params(), BODY)
 
 
@@ -155,7 +150,7 @@ def main():
         rows = figures(values)
         columns = spin_edges.read_table(folder / "spin_edges.txt")
         gap, delay, order = spin_edges.ordering(columns, spin_edges.T_RUN, vdd, vddd)
-        faults = spin_edges.phase_faults(columns, spin_edges.T_RUN, vddd)
+        faults = spin_edges.phase_faults(columns, spin_edges.T_RUN, vddd, frames=2)
         waves = spin_edges.read_table(folder / "spin_waves.txt")
         glitch = out_glitch(waves, columns, spin_edges.T_RUN + T_FRAME, vdd)
     except (RunError, ValueError, OSError) as error:

@@ -40,6 +40,16 @@ A0 DC error up to 3.6 mV
    The 1 um input pair was too short. L = 2 um for the pair and 4 um for the mirror give 0.5 to
    1.9 mV.
 
+Supply ripple on REF at 1 MHz
+   psrr_1mhz read 28.8 to 37.5 dB. A psrr run at ss_hot with 9.6 mV of 1 MHz ripple on VDD
+   found 5.0 mV on REF, because A6's class-AB stage had 0.57 MHz of unity gain there and its
+   output gates followed VDD through the translinear references. A6 is now a current-mirror
+   OTA whose only high-impedance node is REF, with 50 pF of MIM decoupling (twenty 2.5 pF
+   units) as its compensation, so every output gate hangs on a diode to its own rail and the
+   decoupling shunts what the output stage still passes. The psrr bench prints the REF and
+   plate parts. The schematic gave 45.1 to 51.4 dB at the four corners
+   (``signoff sim signoff/hall.toml psrr``, build/runs/lead_pre).
+
 Instrumentation amplifier
 -------------------------
 
@@ -70,6 +80,21 @@ Enable glitches at phase edges
 Averager phase margin
    Nulling resistors below 1/gm2 gave A5 40.6 degrees, and the 12 pF behind the reset switch
    gave A4 47.6 degrees. Longer nulling resistors and 4 pF of Cc for A4 fixed both.
+
+A5 margin at ff_hot
+   A5 had 59.8 degrees into its 5 pF load at ff_hot. Its Miller capacitor grew from 5.4 to
+   7.4 pF with the 21 kOhm zero resistor kept, which gives 75.7 degrees at ff_hot and 84.1 to
+   89.7 at the other corners (stability bench, build/runs/stab3 and stab_tt2, schematic).
+
+Output steps while A5 holds
+   OUT - OUTREF jumped by +48 and -40 mV at ss_hot 0.3 us after falling clock edges, while A5
+   held. Three paths added up. A4 and A5 shared one PMOS bias line, so A4's output swing
+   reached A5's tail through the gate capacitance of A4's current sources. The sampling
+   capacitors dumped up to 1 pC into REF at each track edge, and the hold capacitor returned
+   to VSS, so OUT did not follow REF. A5 now has its own bias line held to VDD by 1 pF, the
+   switch reference is REF through a 31 kOhm and 10 pF filter (0.74 us), and the hold
+   capacitor returns to REF. spin prints the largest excursion of OUT from its held value
+   over each hold window (out_glitch_mv), 1.83 mV at tt (build/runs/spin_tt_a, schematic).
 
 Trim law bent by the bypass switches
    With equal 40 um switches every bit stepped by its units less one on-resistance of about
@@ -124,13 +149,29 @@ Transient operating point fell to the unpowered state
    ``supply_start=1`` and the supplies stand at their DC values there.
 
 Operating point of the whole front end
-   In the reset state ngspice's gmin and source stepping fail on the whole front end, though
-   each part (the analog blocks with fixed enables, the driver with the sequencer) converges
-   alone, and a transient operating point from flat supplies stalls with "timestep too small".
-   The noise bench takes its operating point from a 60 us transient operating point that
-   follows the supply ramp from zero. The supply-rejection bench is a transient in the reset
-   state, with the 1 MHz responses taken by correlation over ten periods, so it needs no
-   operating point at all.
+   In the reset state ngspice's gmin and source stepping fail on the whole front end with its
+   kit-cell sequencer, though each part converges alone. 178 nodesets copied from a transient
+   at tt did not help, and the transient fallback left the matrix open. The noise bench now
+   holds the 28 switch enables at the levels that hall_drv gives in reset as sources, with the
+   analog blocks wired as in hall_frontend_core. With hall_drv itself in that deck Newton and
+   both homotopies failed at tt and ss_hot, and at ss_cold the analysis converged to a state
+   whose in-amp read 7e11 nV/rtHz. The bench prints BH's error, VA - REF and the 100 kHz gain,
+   and gives its total only when BHS is within 10 mV of VREF, VA - REF within 1 V and the gain
+   between 80 and 125. Every corner then converges through dynamic gmin stepping, in 6 s for
+   all four, with 12.0 (ss_cold), 13.4 (tt), 15.1 (ff_hot) and 17.2 nV/rtHz (ss_hot)
+   (``signoff sim signoff/hall.toml noise``, build/runs/noise_src, schematic). The
+   supply-rejection bench is a transient in the reset state, with the 1 MHz responses taken
+   by correlation over ten periods, so it needs no operating point at all.
+
+Stability bench without an operating point
+   Once A0's loops drove hall_spin in phase 0 and the plate model, gmin and source stepping
+   failed on the whole stability deck, though every include converged alone and in pairs. The
+   fallback left every amplifier near zero, so no loop crossed unity gain and phase_margin
+   gave no value in CI. ``.option rshunt=1e12`` gives the floating summing and hold nodes a
+   DC path, and Newton then converges at once. The highest resistance on those nodes is
+   1 GOhm, and the margins with 1e12 and 1e13 agree within 0.01 degrees at tt. The least
+   margin is A3's, 71.8 degrees at tt (build/runs/stab_tt2) and 70.0 at ff_hot
+   (build/runs/stab3), schematic.
 
 Transient stall in frame 3
    The spin run stopped at 170 us ("timestep too small") in two runs, one of them with
@@ -179,6 +220,17 @@ Transient stalls on analog edges
    through without a repeat, 1 aF on every node moved the sensitivity by 0.00001 mV/mT and
    the offset by 0.0003 uV.
 
+Matrix opening delay at ff and -40 C
+   At the crossing of ff devices, 3.6 V and -40 C the driver opened the matrix 49.9 ns after
+   the phase edge (block bench), against the 50 ns row. The phase delay lines charge a
+   300 fF MIM node through a starved PMOS, fastest with fast devices, cold and strong
+   capacitors, which no sign-off corner pairs. The PMOS went from 6 to 7 um long, which gives
+   57.3 ns there, 89.9 ns at tt and 134.8 ns at ss with bcs passives at 125 C
+   (``signoff sim bench/crossings.toml drv_block``, build/runs/drv7b). With 8 um, or with the
+   block bench's 1 kOhm inputs bare, that bench stopped on its time step at ph0 at two of the
+   corners. Its inputs now carry the 20 fF that hall_frontend_core gives them and the bench
+   runs at ``reltol=1e-4`` like the other block benches.
+
 Enable nets without wire load
    The 28 switch enables between hall_drv and the matrix and averager had no estimated wire
    load. Each now carries 30 fF, for about 150 um of wiring.
@@ -198,9 +250,22 @@ Spin run time
    moved the held output at 0 mT from 132.9 to 149.2 uV. ``itl4=30`` changed nothing. The
    settings stay as they are, and spin stays above 3 CPU-minutes.
 
+   The second frame at 0 mT was then dropped. The first whole frame after reset held
+   0.08 uV at the input against 0.38 uV for the second at tt (build/runs/spin_tt_a), so the
+   offset is read from frame 0 and the field steps at the start of frame 1. The run ends at
+   125 us instead of 165 us and takes 234 CPU-seconds at tt, with the same 8.3095 mV/mT and
+   0.37 uV (build/runs/spin_short, schematic).
+
 Extracted in-amp in the whole circuit
    With hall_inamp's extracted netlist (5.4 pF of wiring capacitance in 117000 um2) the
    typical spin run took 789 CPU-seconds against 419 for the schematic, both measured on a
    loaded machine, with 8.309 mV/mT and 0.38 uV. At that cost the whole-circuit rows would
    take about twice the CI budget, so they still simulate the schematic in-amp, and the
    drawn block is signed off in its own configuration.
+
+   A second attempt ran the same deck, shortened to 125 us, with KLU, which had cut the
+   extracted trim bench tenfold. It took 514 CPU-seconds against 234 for the schematic with
+   Sparse, with 8.3098 mV/mT and 0.69 uV (build/runs/spin_klu_ext). KLU on the schematic took
+   276 CPU-seconds. The transient is bound by the device loads and the time step at the
+   switch edges, not by the matrix, so KLU gives no cure here (both runs beside two others on
+   the machine).

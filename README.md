@@ -64,7 +64,7 @@ back within 2 us. The held output sits at 82.9 mV in the +10 mT frame, with spik
 
 ## Use
 
-The main job runs the whole circuit from reset through two frames at 0 mT and one at +10 mT
+The main job runs the whole circuit from reset through a frame at 0 mT and one at +10 mT
 at the typical corner and prints the averaged output and the rows it judges:
 
     make spin

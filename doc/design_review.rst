@@ -143,40 +143,49 @@ Findings L1 to L8 each came with a failing case. Those still open stand in
      - CI took 46 minutes with most whole-circuit runs stopping early, and would need about
        400 CPU-minutes with all of them finishing on the kit-cell sequencer.
      - breaks the CI budget
-     - The RTL sequencer halves a spin run (about 6 CPU-minutes at tt). The trim search on
-       the model is not built yet, spin is still above 3 CPU-minutes, and a whole run takes
-       36 minutes on 8 cores.
-     - CPU time table in the README; open
+     - The RTL sequencer halves a spin run, and spin reads its offset from the first frame
+       and ends at 125 us (257 CPU-seconds at tt). The noise and stability benches take
+       seconds. A whole run of the front end took 28.5 minutes on 8 cores (173 CPU-minutes).
+       The trim search on the model is not built yet, and spin is still above 3 CPU-minutes.
+     - CPU time table in the README; spin's time open
    * - L3
      - Supply rejection at 1 MHz is 28.8 dB at ss_hot. REF carries the ripple, since A6
        no longer regulates at 1 MHz, and A3 does not pass it to VA.
      - misses psrr_1mhz
-     - Open.
-     - psrr_1mhz
+     - A6 is a current-mirror OTA compensated by 50 pF of decoupling on REF, so its output
+       gates hang on diodes to their own rails. The psrr bench prints the REF and plate
+       parts.
+     - psrr_1mhz at every corner
    * - L4
      - The noise bench's operating point comes from ngspice's transient fallback and leaves
        the matrix open, and the stability bench rests on the same fallback.
      - misses noise_100khz
-     - Open.
-     - noise_100khz
+     - The noise bench holds the reset phase's enables as sources and gives its total only
+       when BHS, VA and the 100 kHz gain show the held state. The stability bench converges
+       with 1 TOhm from every node to ground. Neither falls back to a transient.
+     - noise_100khz and phase_margin at every corner
    * - L5
      - A5 has 59.8 degrees at ff_hot, and A0's loops close through resistor stand-ins for
        the matrix and plate.
      - misses phase_margin
-     - Open.
-     - phase_margin
+     - A5's Miller capacitor grew to 7.4 pF. A0's loops are broken with hall_spin in phase 0,
+       its enables from the driver's gates, and the plate model as the load, and a second
+       pair covers the matrix open.
+     - phase_margin (pm_a0, pm_a0open, pm_a5)
    * - L6
      - While A5 holds, OUT carries spikes of +48 and -40 mV at ss_hot 0.3 us after falling
        clock edges.
      - weakens the output
-     - Open.
-     - none yet
+     - A5 has its own bias line, the switch reference is REF through a 0.74 us filter, and
+       the hold capacitor returns to REF. The valid window in a datasheet is not written yet.
+     - output_glitch (spin.out_glitch_mv, at most 6 mV)
    * - L7
      - 780 Ohm trim segments give 0.48 % a step, and the bypass resistances add, so code 31
        is about +7.2 %.
      - misses trim_law
-     - Open.
-     - trim_law, once the in-amp is drawn
+     - Segments of 6.22 um rppd units sized with the bypass resistance counted, and NMOS
+       bypass switches halving from 160 um at bit 0 to 10 um at bit 4.
+     - trim_law in signoff/hall_inamp.toml, extracted
    * - L8
      - A trim-segment fault can't fail sensitivity_trimmed, because the search picks another
        code.

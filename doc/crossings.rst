@@ -1,0 +1,684 @@
+Crossing runs
+=============
+
+The sign-off corners pair slow devices with cold or hot and weak passives, and fast devices
+with hot, high supply and strong passives. The crossings are the other combinations that the
+specification's ranges allow. Each block's shortest testbench, the start-up, stability and
+power-up benches run at six device crossings, and the whole-circuit spin bench runs at both
+temperature ends with the plate's Hall coefficient following the mobility law. They are run
+once and are not part of CI.
+
+The figures on this page come from one run of ``JOBS=4 make crossings``, which calls
+``scripts/crossings.sh`` on the configuration ``bench/crossings.toml``. Its output is in
+``build/crossings/``, with ``summary.log``, one log for each bench and each run's deck in
+``build/crossings/BENCH/spec/BENCH/CORNER/``. The run took 11.0 minutes of wall time and
+27.6 CPU-minutes, with at most four ngspice processes at once. Every figure is from the
+schematic, because no layout takes part in these runs. The tree was commit 7670a2b with two
+uncommitted changes, the VDDD values of the crossing corners in ``bench/crossings.toml`` and
+``.option rshunt=1e12`` in ``bench/stability.sp``.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VDD (V)
+     - VDDD (V)
+     - Temperature (C)
+     - Resistors, capacitors, HBT
+     - Plate
+   * - ff_low_hot
+     - ff
+     - 3.0
+     - 1.08
+     - 125
+     - bcs
+     - tc_hall off
+   * - ff_high_cold
+     - ff
+     - 3.6
+     - 1.32
+     - -40
+     - bcs
+     - tc_hall off
+   * - ss_bcs_cold
+     - ss
+     - 3.0
+     - 1.08
+     - -40
+     - bcs
+     - tc_hall off
+   * - ss_bcs_hot
+     - ss
+     - 3.0
+     - 1.08
+     - 125
+     - bcs
+     - tc_hall off
+   * - ff_wcs_cold
+     - ff
+     - 3.6
+     - 1.32
+     - -40
+     - wcs
+     - tc_hall off
+   * - ff_wcs_hot
+     - ff
+     - 3.6
+     - 1.32
+     - 125
+     - wcs
+     - tc_hall off
+   * - tt_hall_cold
+     - tt
+     - 3.3
+     - 1.2
+     - -40
+     - typical
+     - tc_hall on
+   * - tt_hall_hot
+     - tt
+     - 3.3
+     - 1.2
+     - 125
+     - typical
+     - tc_hall on
+
+VDDD follows VDD as in the sign-off corners, so 3.0 V goes with 1.08 V and 3.6 V with 1.32 V.
+The spin bench receives ``tc_hall`` as ``SIGNOFF_TC_HALL``, and both run decks carry
+``tc_hall=1``. The block testbenches feed each amplifier an ideal 10 uA bias and a fixed 2.0 V
+VREF (1.5 V REF), so their figures do not include the bias spread of hall_ibias, which is
+given in its own table.
+
+Results
+-------
+
+A limit is given where the specification or a configuration row sets one. The rows on
+switch ordering are judged on the whole circuit, and the block's figure is compared with them
+to show the margin that the block alone leaves. The specification requires every block to
+settle within one phase (10 us).
+
+startup
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reference current (uA)
+     - t_start_us
+     - Limit
+     - Result
+   * - ff_low_hot
+     - 15.01
+     - 0
+     - at most 20 us
+     - met
+   * - ff_high_cold
+     - 10.26
+     - 0
+     - at most 20 us
+     - met
+   * - ss_bcs_cold
+     - 10.71
+     - 0
+     - at most 20 us
+     - met
+   * - ss_bcs_hot
+     - 15.96
+     - 0
+     - at most 20 us
+     - met
+   * - ff_wcs_cold
+     - 7.47
+     - 0.014
+     - at most 20 us
+     - met on the rerun
+   * - ff_wcs_hot
+     - 10.83
+     - 0
+     - at most 20 us
+     - met
+
+At ff_wcs_cold the current enters its 1 % band 14 ns after the 10 us ramp ends. In the
+crossing run signoff took the 0.014 us as a figure printed without its unit prefix and marked
+the row not measured. The startup bench now lists ``t_start_us`` in ``as_printed``, and a
+rerun at ff_wcs_cold (``signoff sim bench/crossings.toml startup``, ``build/runs/startup_x``)
+gives 0.014 us, met.
+
+stability
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pm_min_deg
+     - Lowest loop
+     - Limit
+     - Result
+   * - ff_low_hot
+     - 70.4
+     - A3
+     - at least 60 deg
+     - met
+   * - ff_high_cold
+     - 68.5
+     - A3
+     - at least 60 deg
+     - met
+   * - ss_bcs_cold
+     - 69.7
+     - A3
+     - at least 60 deg
+     - met
+   * - ss_bcs_hot
+     - 71.0
+     - A3
+     - at least 60 deg
+     - met
+   * - ff_wcs_cold
+     - 71.9
+     - A3
+     - at least 60 deg
+     - met
+   * - ff_wcs_hot
+     - 73.4
+     - A3
+     - at least 60 deg
+     - met
+
+Every enable sat on a rail in the held state (``enables_off_rail`` is 0 at each corner).
+
+powerup
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - a0_ma
+     - a0_reset_ma
+     - Limit
+     - Result
+   * - ff_low_hot
+     - 0.512
+     - 0.304
+     - at most 1 mA
+     - met
+   * - ff_high_cold
+     - 0.717
+     - 0.717
+     - at most 1 mA
+     - met
+   * - ss_bcs_cold
+     - 0.717
+     - 0.717
+     - at most 1 mA
+     - met
+   * - ss_bcs_hot
+     - 0.434
+     - 0.304
+     - at most 1 mA
+     - met
+   * - ff_wcs_cold
+     - 0.717
+     - 0.717
+     - at most 1 mA
+     - met
+   * - ff_wcs_hot
+     - 0.471
+     - 0.304
+     - at most 1 mA
+     - met
+
+hall_ibias
+~~~~~~~~~~
+
+``bench/blocks/bias_ibias_tt.sp`` has no limit. The branch current ranges from 7.5 to 16 uA
+against its 10 uA design value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current (uA)
+     - Branch current (uA)
+     - Line regulation (%/V)
+   * - ff_low_hot
+     - 71.2
+     - 15.01
+     - 1.46
+   * - ff_high_cold
+     - 48.8
+     - 10.26
+     - 2.10
+   * - ss_bcs_cold
+     - 50.9
+     - 10.71
+     - 2.02
+   * - ss_bcs_hot
+     - 75.6
+     - 15.96
+     - 1.50
+   * - ff_wcs_cold
+     - 35.5
+     - 7.47
+     - 2.31
+   * - ff_wcs_hot
+     - 51.5
+     - 10.83
+     - 1.53
+
+hall_biasbuf (A0)
+~~~~~~~~~~~~~~~~~
+
+``bench/blocks/bias_biasbuf_tt.sp``. Settling is to 0.1 % after the phase change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Plate current (mA)
+     - Quiescent (uA)
+     - DC error (mV)
+     - Settling (us)
+     - BH range (V)
+     - Limit
+     - Result
+   * - ff_low_hot
+     - 0.309
+     - 61.0
+     - 1.82
+     - 0.19
+     - 1.79 to 2.36
+     - settled in 10 us
+     - met
+   * - ff_high_cold
+     - 0.714
+     - 61.3
+     - 0.38
+     - 0.21
+     - 1.70 to 2.47
+     - settled in 10 us
+     - met
+   * - ss_bcs_cold
+     - 0.714
+     - 60.9
+     - 0.50
+     - 0.21
+     - 1.70 to 2.49
+     - settled in 10 us
+     - met
+   * - ss_bcs_hot
+     - 0.309
+     - 60.7
+     - 1.90
+     - 0.20
+     - 1.78 to 2.38
+     - settled in 10 us
+     - met
+   * - ff_wcs_cold
+     - 0.714
+     - 61.3
+     - 0.40
+     - 0.24
+     - 1.72 to 2.47
+     - settled in 10 us
+     - met
+   * - ff_wcs_hot
+     - 0.309
+     - 61.0
+     - 1.48
+     - 0.23
+     - 1.81 to 2.35
+     - settled in 10 us
+     - met
+
+hall_refbuf (A6)
+~~~~~~~~~~~~~~~~
+
+``bench/blocks/bias_refbuf_tt.sp``. The load shift is the largest change of REF over a DC
+load sweep from -10 to +10 uA, and the step figures are for the same load steps in a
+transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Quiescent (uA)
+     - REF error (mV)
+     - Load shift (mV)
+     - Step peak (mV)
+     - Step settling (us)
+     - Limit
+     - Result
+   * - ff_low_hot
+     - 69.7
+     - -1.44
+     - 22.4
+     - 44.7
+     - 0.29
+     - settled in 10 us
+     - met
+   * - ff_high_cold
+     - 69.4
+     - -1.17
+     - 15.9
+     - 31.7
+     - 0.18
+     - settled in 10 us
+     - met
+   * - ss_bcs_cold
+     - 68.6
+     - -0.97
+     - 16.9
+     - 33.7
+     - 0.20
+     - settled in 10 us
+     - met
+   * - ss_bcs_hot
+     - 69.1
+     - -1.18
+     - 23.4
+     - 46.8
+     - 0.32
+     - settled in 10 us
+     - met
+   * - ff_wcs_cold
+     - 69.4
+     - -1.17
+     - 15.9
+     - 31.7
+     - 0.22
+     - settled in 10 us
+     - met
+   * - ff_wcs_hot
+     - 69.8
+     - -1.40
+     - 22.2
+     - 44.3
+     - 0.36
+     - settled in 10 us
+     - met
+
+hall_inamp (A1 to A3)
+~~~~~~~~~~~~~~~~~~~~~
+
+``bench/blocks/inamp_tt.sp``. The gain is at code 16 and the trim span is that of codes 0 and
+31 against it. Settling is the slower of the two 1 V steps, to 1 mV. The supply rejection is
+that of the in-amp alone against a fixed REF, and the noise is at 100 kHz with 300 Ohm
+sense-switch resistors. The whole-circuit rows for supply rejection (at least 40 dB) and
+noise (at most 30 nV/rtHz) are judged on other benches and are given here for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply (uA)
+     - Gain
+     - Trim span (%)
+     - Nonlinearity (%)
+     - Settling (us)
+     - PSRR 1 MHz (dB)
+     - Noise (nV/rtHz)
+     - Result
+   * - ff_low_hot
+     - 493
+     - 101.57
+     - -7.95, +7.45
+     - 0.032
+     - 4.49
+     - 54.1
+     - 16.8
+     - met
+   * - ff_high_cold
+     - 507
+     - 102.04
+     - -8.17, +7.66
+     - 0.007
+     - 2.74
+     - 63.8
+     - 10.4
+     - met
+   * - ss_bcs_cold
+     - 491
+     - 102.12
+     - -8.09, +7.59
+     - 0.016
+     - 2.90
+     - 62.9
+     - 10.8
+     - met
+   * - ss_bcs_hot
+     - 490
+     - 101.84
+     - -7.88, +7.40
+     - 0.032
+     - 4.64
+     - 53.6
+     - 17.3
+     - met
+   * - ff_wcs_cold
+     - 507
+     - 102.00
+     - -8.13, +7.62
+     - 0.006
+     - 3.35
+     - 60.6
+     - 10.6
+     - met
+   * - ff_wcs_hot
+     - 503
+     - 101.56
+     - -8.01, +7.51
+     - 0.019
+     - 5.37
+     - 51.1
+     - 17.0
+     - met
+
+hall_avg (A4, A5)
+~~~~~~~~~~~~~~~~~
+
+``bench/blocks/avg_tt.sp`` averages a known four-phase pattern whose exact result is 100 mV.
+It has no limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OUT - REF (mV)
+     - Error, second frame (mV)
+     - Error, first frame (mV)
+     - Supply (uA)
+   * - ff_low_hot
+     - 99.88
+     - -0.120
+     - -0.120
+     - 183
+   * - ff_high_cold
+     - 100.33
+     - 0.327
+     - 0.329
+     - 187
+   * - ss_bcs_cold
+     - 100.14
+     - 0.143
+     - 0.085
+     - 182
+   * - ss_bcs_hot
+     - 99.92
+     - -0.079
+     - -0.079
+     - 181
+   * - ff_wcs_cold
+     - 100.26
+     - 0.261
+     - 0.261
+     - 187
+   * - ff_wcs_hot
+     - 99.98
+     - -0.016
+     - -0.016
+     - 186
+
+hall_drv
+~~~~~~~~
+
+``bench/blocks/drv_tt.sp`` drives hall_drv with sequencer outputs through 1 kOhm and the
+20 fF input wiring of hall_frontend_core, and measures at 20 % of VDD. Its edges are taken
+from the phase inputs, so the sequencer's own delay, about 4 ns at tt, is not in them.
+
+In the first crossing run the matrix moved 49.9 ns after the phase edge at ff_high_cold,
+short of the 50 ns of the matrix_delay row. The first matrix edge was SB opening after PH3
+falls at 40 us. Of the 49.9 ns the level shifter ``xls3`` took 4 ns and the phase delay
+``xmd3`` 44 ns, a 300 fF MIM node charged through a PMOS of 0.5 um by 6 um, which is fastest
+with ff devices, 3.6 V, -40 C and bcs capacitors. The sign-off corners never combine fast
+devices with cold. That PMOS is now 7 um long. The table is the rerun after that change,
+``signoff sim bench/crossings.toml drv_block`` at the six crossings and tt, in
+``build/runs/drv7b`` (tt gives 64.4, 22.8 and 89.9 ns). BH and BL of one contact never
+conducted together (``bh_bl_overlap`` is 0 at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least gap (ns)
+     - Bottom plate lead (ns)
+     - Matrix delay (ns)
+     - Static VDD current (nA)
+     - Limits
+     - Result
+   * - ff_low_hot
+     - 78.72
+     - 29.57
+     - 114.37
+     - 40.1
+     - 20, 5 and 50 ns
+     - met
+   * - ff_high_cold
+     - 30.08
+     - 14.33
+     - 57.34
+     - 0.55
+     - 20, 5 and 50 ns
+     - met
+   * - ss_bcs_cold
+     - 56.54
+     - 20.53
+     - 83.29
+     - 0.19
+     - 20, 5 and 50 ns
+     - met
+   * - ss_bcs_hot
+     - 101.76
+     - 34.62
+     - 134.79
+     - 4.88
+     - 20, 5 and 50 ns
+     - met
+   * - ff_wcs_cold
+     - 37.15
+     - 16.72
+     - 66.82
+     - 0.56
+     - 20, 5 and 50 ns
+     - met
+   * - ff_wcs_hot
+     - 80.34
+     - 28.34
+     - 108.5
+     - 48.1
+     - 20, 5 and 50 ns
+     - met
+
+With the PMOS at 8 um, and with 7 um before the bench had its input wiring and
+``reltol=1e-4``, the bench stopped with "timestep too small" at ph0 at one or two of the
+corners (``build/runs/drv8``, ``drv8b`` and ``drv7``). These stops are the numerical trap
+described in the design notes, and not a circuit fault.
+
+spin
+~~~~
+
+The whole circuit from reset, with the plate's Hall term scaled by the mobility ratio
+(1.441 at -40 C and 0.611 at 125 C). Neither run needed a repeat, and each took about 5.4 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_hall_cold
+     - tt_hall_hot
+     - Limit
+     - Result
+   * - sens_mv_per_mt (mV/mT)
+     - 11.983
+     - 5.059
+     - 7.5 to 8.8
+     - failed at both
+   * - offset_uv (uV)
+     - 0.478
+     - 2.420
+     - at most 60
+     - met
+   * - idd_ma (mA)
+     - 0.763
+     - 1.107
+     - at most 1.2 (held at tt alone)
+     - met
+   * - min_gap_ns (ns)
+     - 60.9
+     - 118.6
+     - at least 20
+     - met
+   * - matrix_delay_ns (ns)
+     - 66.3
+     - 106.2
+     - at least 50
+     - met
+   * - plate_order_ns (ns)
+     - 19.5
+     - 32.3
+     - at least 5
+     - met
+   * - phase_faults
+     - 0
+     - 0
+     - 0
+     - met
+   * - plate_ma (mA)
+     - 0.708
+     - 0.297
+     - none
+     -
+   * - chain_gain
+     - 146.9
+     - 62.0
+     - none
+     -
+   * - out_glitch_mv (mV)
+     - 1.98
+     - 1.82
+     - none
+     -
+
+The sensitivity rows (function_tt and function_corners) fail as printed, because the plate's
+Hall voltage follows the mobility law with tc_hall on. The specification judges the chain
+with tc_hall off, and its gain-drift row excludes the plate's mobility drift, so nothing in
+the front end compensates it. The bench refers its gain to a fixed 81.6 uV/mT, so its chain
+gain carries the mobility ratio. Divided by that ratio, the electronic gain is 101.9 at
+-40 C and 101.5 at 125 C (101.8 at tt), and the sensitivity is 8.31 and 8.28 mV/mT, inside
+the window. VA - REF stays within -0.64 to +0.64 V in the +10 mT frame, well inside its
++-1.0 V range, so no stage clips. The offset divided by the electronic gain instead of the
+chain gain is 0.69 uV cold and 1.48 uV hot. These two runs used the spin bench as it stood
+then, with two frames at 0 mT and the hall_drv phase delay at 6 um.
+
+Not run
+-------
+
+psrr, noise, drift, trim and the model are not part of the crossings, and spin was not run at
+the six device crossings. The mismatch rows were left out (``--samples 0``).

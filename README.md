@@ -18,49 +18,66 @@ VREF --> refbuf A6 (REF = 0.75 VREF) --> REF = OUTREF     ibias (constant gm) --
 
 ## Results
 
-Every figure below is from the schematic (transistor-level netlists of `cells/`, with
-estimated wire loads between blocks; nothing is drawn or extracted yet) in one run of
-`signoff run signoff/hall.toml` on this source tree. The whole-circuit benches run the
-sequencer as its RTL (see below).
+The front end's rows come from one run of `signoff run signoff/hall.toml` in the work tree
+of commit b9d9c26 (SIGNOFF OPEN, with only the model, sequencer-bench and flow rows open).
+Every figure there is from the schematic: the transistor-level netlists of `cells/` with
+estimated wire loads, the in-amp included. The whole-circuit benches run the sequencer as its
+RTL (see below).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| sensitivity at code 16 (spin), mV/mT | 7.5 to 8.8 | 8.307 | 8.297 | 8.289 | 8.273 |
-| residual offset (spin), uV | at most 60 | 1.31 | 0.67 | 0.76 | 0.54 |
-| residual offset, seeds 1 to 10 at tt (spin), uV | at most 60 | 5.47, 1.16, 0.72, 11.27, 1.97, 13.73, 0.002, 5.91, 3.39, 8.77 | | | |
-| supply current without the plate (spin), mA | at most 1.2 (tt) | 0.858 | 0.656 | 0.936 | 1.269 |
-| supply rejection at 1 MHz (psrr), dB | at least 40 | 34.1 | 31.9 | 28.8 | 37.5 |
-| gain drift -40 to 125 C (drift), % | within 3 | 0.196 | 0.090 | 0.090 | 0.397 |
-| noise at 100 kHz (noise), nV/rtHz | at most 30 | not valid | not valid | not valid | not valid |
-| trimmed sensitivity at plate_gain 0.95, 1.0, 1.05 (trim), mV/mT | 8.0784 to 8.2416 | 8.161, 8.142, 8.159 (codes 23, 12, 3) | | | |
-| least phase margin (stability), deg | at least 60 | 63.4 | 64.1 | 63.1 | 59.8 |
+| sensitivity at code 16 (spin), mV/mT | 7.5 to 8.8 | 8.310 | 8.304 | 8.305 | 8.279 |
+| residual offset (spin), uV | at most 60 | 0.37 | 1.15 | 0.62 | 1.82 |
+| residual offset, seeds 1 to 10 at tt (spin), uV | at most 60 | 3.02, 4.73, 6.62, 5.95, 14.78, 4.20, 3.54, 9.34, 5.48, 10.36 | | | |
+| supply current without the plate (spin), mA | at most 1.2 (tt) | 0.872 | 0.661 | 0.959 | 1.298 |
+| supply rejection at 1 MHz (psrr), dB | at least 40 | 49.7 | 47.6 | 45.1 | 51.4 |
+| gain drift -40 to 125 C (drift), % | within 3 | 0.164 | 0.056 | 0.056 | 0.392 |
+| noise at 100 kHz (noise), nV/rtHz | at most 30 | 13.4 | 12.0 | 17.2 | 15.1 |
+| trimmed sensitivity at plate_gain 0.95, 1.0, 1.05 (trim), mV/mT | 8.0784 to 8.2416 | 8.156, 8.165, 8.176 (codes 22, 12, 3) | | | |
+| least phase margin (stability), deg | at least 60 | 71.8 | 72.9 | 73.7 | 70.0 |
 | start-up of the reference (startup), us | at most 20 | 0 | 0 | 0 | 0 |
-| least break-before-make gap (spin), ns | at least 20 | 83.0 | 87.8 | 157.9 | 87.7 |
-| matrix delay after the hold edge (spin), ns | at least 50 | 79.3 | 85.3 | 136.7 | 81.3 |
-| bottom plate before top plate (spin), ns | at least 5 | 23.8 | 25.8 | 42.1 | 24.8 |
-| phases out of order over three frames (spin) | 0 | 0 | 0 | 0 | 0 |
+| least break-before-make gap (spin), ns | at least 20 | 70.2 | 74.0 | 135.3 | 74.5 |
+| matrix delay after the hold edge (spin), ns | at least 50 | 92.3 | 100.3 | 160.7 | 95.6 |
+| bottom plate before top plate (spin), ns | at least 5 | 24.2 | 26.4 | 42.8 | 25.1 |
+| phases out of order over two frames (spin) | 0 | 0 | 0 | 0 | 0 |
+| OUT's excursion while A5 holds (spin), mV | at most 6 | 1.83 | 1.72 | 1.91 | 1.99 |
 | A0 current at power-up (powerup), mA | at most 1 | 0.56 | 0.72 | 0.42 | 0.49 |
 | nonlinearity, model agreement, sequencer bench and flow | | not built | | | |
-| planted fault, phase 2 sense wiring swapped | function_tt fails | caught: 4.155 mV/mT, and 252.8 mV at 0 mT | | | |
+| planted fault, phase 2 sense wiring swapped | function_tt fails | caught: 4.13 mV/mT | | | |
 
 The supply current is held to its limit at tt alone, as the specification sets it. ss_cold
 and ss_hot share the process, supply and passives, so their drift runs, which step the
-temperature themselves, are the same three runs. At tt the held output is 0.133 mV at 0 mT
-and 83.20 mV at +10 mT, a chain gain of 101.8 with the plate current of 0.49 mA. The typical
-spin run stopped once on its time step and was repeated with 1 aF on every node (see the
-design notes), and no other whole-circuit run of the set needed a repeat.
+temperature themselves, are the same three runs. At tt the held output is 0.038 mV at 0 mT
+and 83.13 mV at +10 mT, a chain gain of 101.8 with the plate current of 0.49 mA. Two runs
+of the set stopped once on their time step and were repeated with 1 aF on every node (see
+the design notes): the cold drift run at ff_hot and the second trim run at plate_gain 1.0.
+The noise figures are estimates from .noise in the held reset phase, with a kT/C term for
+the sampling, as ngspice has no periodic noise analysis.
 
-The noise run's operating point, reached through ngspice's transient operating point, leaves
-the matrix open, so its in-amp figure (10^5 to 10^11 nV/rtHz) does not describe the circuit.
-The block testbenches give the in-amp alone 13.2 nV/rtHz at tt and 17.5 at ss_hot
-(`bench/blocks/inamp_tt.sp`, schematic).
+The instrumentation amplifier is drawn (`layout/hall_inamp.py`, plot in
+`doc/hall_inamp_layout.png`) and signed off in `signoff/hall_inamp.toml`. One run of
+`signoff run signoff/hall_inamp.toml` on the same tree ended SIGNOFF PASS: DRC clean, LVS
+matched, 117000 um2 with 5.37 pF of extracted wiring, and the layout fault (bit 4 drawn with
+half its units) caught by LVS. Its trim rows are from the extracted netlist.
 
-Reading the waveforms of the ss_hot spin run: VA - REF steps between about -509 and +507 mV
-at 0 mT, the 5 mV plate offset times 100 with the sign pattern (+, -, -, +) of the four phases,
-and by about +-83 mV more in the +10 mT frame. BH sits 48 mV above VREF and BHS within
-2.3 mV of it once settled. BHS swings by -580 and +326 mV while the matrix switches and is
-back within 2 us. The held output sits at 82.9 mV in the +10 mT frame, with spikes of up to
-+49 and -46 mV after clock edges, which `signoff/pending` lists.
+| row (inamp bench, extracted) | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| worst code off the 0.5 % law, % | at most 0.25 | 0.064 | 0.059 | 0.109 | 0.023 |
+| gain at code 16 | | 101.99 | 102.06 | 101.84 | 101.51 |
+| code 0 and code 31 against code 16, % | | -8.06, +7.56 | -8.06, +7.56 | -7.89, +7.40 | -8.02, +7.52 |
+
+The whole-circuit rows above still simulate the schematic in-amp, because the extracted
+netlist more than doubles a spin run (see the design notes), and `signoff/pending` lists it.
+The crossing runs outside CI are recorded in `doc/crossings.rst`.
+
+Reading the waveforms of the four corner spin runs of that set (`spin_waves.txt`): VA - REF
+steps between -506.6 and +506.4 mV at 0 mT at tt, the 5 mV plate offset times 100 with the
+sign pattern (-, +, +, -) of phases 0 to 3, and by 83 mV more each way in the +10 mT frame
+(-423, +590, +423, -590 mV). BH sits 45 to 82 mV above VREF, the drop across the top-plate
+switch, and BHS within 0.2 to 2.4 mV of VREF once settled. While the matrix switches BHS
+swings by up to -789 and +513 mV (ss_cold) and is back within 5 mV 0.32 to 0.56 us after the
+phase edge. The held output stays within 2 mV of its value over every hold window (the
+output_glitch row).
 
 ## Use
 
@@ -68,6 +85,10 @@ The main job runs the whole circuit from reset through a frame at 0 mT and one a
 at the typical corner and prints the averaged output and the rows it judges:
 
     make spin
+
+The crossing runs outside CI (`doc/crossings.rst`):
+
+    make crossings
 
 The tests (the command that CI runs, after which CI runs `signoff run` on every configuration
 in `signoff/`):
@@ -103,7 +124,8 @@ SIGNOFF OPEN.
 | `bench/seq/` | the sequencer's d_cosim wrapper for the whole-circuit transients |
 | `trim/hall_trim.py` | gain-trim procedure |
 | `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `layout/hall_inamp.py` | layout script of the instrumentation amplifier, built by `make` into `build/layout/` |
+| `doc/` | design review, design notes, crossing runs and the in-amp layout plot |
 
 ## Sequencer in the benches
 
@@ -112,13 +134,15 @@ its RTL in Icarus Verilog through ngspice's d_cosim (`bench/frontend_rtl.inc` an
 `bench/seq/`). Each output reaches hall_drv through an sg13g2_buf_1 at VDDD, so the level
 shifters see a kit cell's edge. The plan's rule allows this for a spin above 3 CPU-minutes at
 tt, and with the kit-cell netlist the transient also stopped on clock edges at several corners
-and seeds (see the design notes). spin checks the phase sequence over its first three frames
+and seeds (see the design notes). spin checks the phase sequence over its first two frames
 (the row phase_sequence).
 
 The Yosys netlist of sg13g2 standard cells, built by `make` (`scripts/seq_synth.ys` and
 `scripts/seq_netlist.py`) with a clock buffer ahead of the flops and an estimated 2 fF on each
 inner net, is simulated where the supply sequence or the held state matters: the power-up
-bench, where VDDD is absent for the first 40 us, and the psrr and noise benches in reset.
+bench, where VDDD is absent for the first 40 us, and the psrr bench in reset. The noise bench
+holds the switch enables of the reset phase as levels instead, because the operating point of
+the whole front end with its sequencer does not converge (see the design notes).
 
 ## Averager
 
@@ -132,19 +156,20 @@ them.
 
 ## CPU time
 
-CPU time of one run at tt, measured on this machine with one ngspice thread, schematic.
+CPU time of one run at tt, one ngspice thread, schematic, from the run above (eight runs at
+a time on 8 cores).
 
 | bench | CPU time |
 |---|---|
-| spin | about 6 minutes (165 us of the whole circuit), 8.4 with one repeat |
-| drift | about 15 minutes (three runs of 121 us) |
-| trim | about 5 minutes a code, two codes a plate gain |
-| psrr | about 5 minutes |
-| noise | about 2 minutes |
-| stability | under 1 minute |
+| spin | 257 s (125 us of the whole circuit), 250 to 310 s over the corners and seeds |
+| drift | 850 s (three runs of 121 us, 250 to 310 s each) |
+| trim | about 5 minutes a run, two runs a plate gain |
+| psrr | about 1.5 minutes |
+| noise | about 5 s for all four corners |
+| stability | about 20 s |
 | startup | a few seconds |
-| powerup | about 1 minute |
+| powerup | about 2 minutes |
 
-spin is over the plan's 3 CPU-minutes, and the whole `signoff run signoff/hall.toml` took
-36 minutes on 8 cores (214 CPU-minutes) against the 30 minutes that CI aims at. Both are
-listed in `signoff/pending`.
+The whole run took 28.5 minutes on 8 cores (173 CPU-minutes), of which the planted fault's
+spin run was the last 4.3 minutes. spin is over the plan's 3 CPU-minutes, which
+`signoff/pending` lists.

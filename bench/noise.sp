@@ -52,6 +52,7 @@ versn3 rsn3 0 0
 veaz az 0 {vdd}
 veth th 0 {vdd}
 
+* blocks as wired in hall_frontend_core
 xbias vdd 0 ibuf iamp iavg iref hall_ibias
 xa0 vdd 0 vref bhs bh ibuf hall_biasbuf
 xa6 vdd 0 vref outref iref hall_refbuf
@@ -66,11 +67,11 @@ optran 1 1 1 1f 1f 0
 op
 
 * the held state: plate biased, in-amp output inside its range
-let bh_err_mv = (v(bh) - v(vref)) * 1e3
+let bhs_err_mv = (v(bhs) - v(vref)) * 1e3
 let va_v = v(va) - v(outref)
-echo "bh_error_mv = $&bh_err_mv"
+echo "bhs_error_mv = $&bhs_err_mv"
 echo "va_minus_ref_v = $&va_v"
-let state_ok = (abs(v(bhs) - v(vref)) lt 0.01) & (abs(va_v) lt 1)
+let state_ok = (abs(bhs_err_mv) lt 10) & (abs(va_v) lt 1)
 set state_ok = $&state_ok
 
 noise v(va, outref) vc2 lin 1 100k 100k 1

@@ -155,7 +155,7 @@ Operating point of the whole front end
    holds the 28 switch enables at the levels that hall_drv gives in reset as sources, with the
    analog blocks wired as in hall_frontend_core. With hall_drv itself in that deck Newton and
    both homotopies failed at tt and ss_hot, and at ss_cold the analysis converged to a state
-   whose in-amp read 7e11 nV/rtHz. The bench prints BH's error, VA - REF and the 100 kHz gain,
+   whose in-amp read 7e11 nV/rtHz. The bench prints BHS's error, VA - REF and the 100 kHz gain,
    and gives its total only when BHS is within 10 mV of VREF, VA - REF within 1 V and the gain
    between 80 and 125. Every corner then converges through dynamic gmin stepping, in 6 s for
    all four, with 12.0 (ss_cold), 13.4 (tt), 15.1 (ff_hot) and 17.2 nV/rtHz (ss_hot)

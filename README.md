@@ -171,5 +171,6 @@ a time on 8 cores).
 | powerup | about 2 minutes |
 
 The whole run took 28.5 minutes on 8 cores (173 CPU-minutes), of which the planted fault's
-spin run was the last 4.3 minutes. spin is over the plan's 3 CPU-minutes, which
-`signoff/pending` lists.
+spin run was the last 4.3 minutes. CI (`.ci/run` on a clean clone of commit b137a1a, with an
+empty HOME) took 30 minutes 57 seconds on 8 cores and 190 CPU-minutes, over the 30 minutes
+that it aims at. spin is over the plan's 3 CPU-minutes. `signoff/pending` lists both.

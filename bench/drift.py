@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Electronic gain at -40, 25 and 125 C from one frame pair at -10 and +10 mT, one ngspice run a temperature."""
+"""Electronic gain at -40, 25 and 125 C from one frame pair at -10 and +10 mT, one ngspice run a temperature, run side by side."""
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import frontend_run
 from frontend_run import OPTIONS, PLATE_UV_PER_MT, RunError
@@ -64,9 +65,13 @@ def main():
         header, netlist, folder = frontend_run.signoff_paths()
         circuit = frontend_run.circuit(folder, header, netlist)
         frontend_run.write_spiceinit(folder, frontend_run.osdi_files())
+        # the three temperatures are independent runs, so they go at once
+        with ThreadPoolExecutor(max_workers=len(TEMPERATURES)) as pool:
+            runs = {name: pool.submit(frontend_run.run_deck, folder, f"drift_{name}", deck_text(temp, circuit), NAMES)
+                    for name, temp in TEMPERATURES}
+            results = {name: run.result() for name, run in runs.items()}
         gains = {}
-        for name, temp in TEMPERATURES:
-            values, retries, cpu = frontend_run.run_deck(folder, f"drift_{name}", deck_text(temp, circuit), NAMES)
+        for name, (values, retries, cpu) in results.items():
             gains[name] = gain(values["drift_out_low"], values["drift_out_high"])
             print(f"gain_{name} = {gains[name]:.5f}")
             print(f"retries_{name} = {retries}")

@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -16,7 +15,9 @@ SEQUENCER_VVP = ROOT / "build" / "seq" / "hall_seq.vvp"
 
 INSTANCE = ("xfe vdd 0 vddd vref clk rst_n trim0 trim1 trim2 trim3 trim4 c1 c2 c3 c4 "
             "out outref valid hall_frontend_rtl")
-OPTIONS = ".options method=gear reltol=1e-4 xtrtol=7"
+# xtrtol is the truncation-error factor once XSPICE devices are in the deck. 12 in place
+# of 7 saves a tenth of a run and moved the held output by 0.02 % at +10 mT at tt
+OPTIONS = ".options method=gear reltol=1e-4 xtrtol=12"
 PLATE_UV_PER_MT = 81.6
 
 # now and then ngspice stops with "timestep too small" on a switching edge, and any
@@ -29,7 +30,9 @@ FATAL = re.compile(r"^\s*error\b|failed!|simulation\(s\) aborted|timestep too sm
 
 
 class RunError(Exception):
-    pass
+    def __init__(self, message, cpu=0.0):
+        super().__init__(message)
+        self.cpu = cpu
 
 
 def circuit(folder, header, netlist):
@@ -107,22 +110,29 @@ def parse_output(text, names):
 
 
 def run_ngspice(deck, names):
-    """Run one deck in batch mode in its own folder and return the named values it printed."""
+    """Run one deck in batch mode in its own folder.
+
+    Returns the named values it printed and the CPU seconds of the ngspice process."""
     deck = Path(deck)
     log = deck.with_suffix(".log")
     with open(log, "w") as handle:
         try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                    stdout=handle, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                       stdout=handle, stderr=subprocess.STDOUT)
         except OSError as error:
             raise RunError(f"ngspice did not start: {error}") from None
+
+        # wait4 gives this child's own usage, which stays right when several runs overlap
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     try:
         values = parse_output(log.read_text(errors="replace"), names)
     except RunError as error:
-        raise RunError(f"{error} (see {log})") from None
-    if result.returncode != 0:
-        raise RunError(f"ngspice exited with {result.returncode}, see {log}")
-    return values
+        raise RunError(f"{error} (see {log})", cpu=cpu) from None
+    if process.returncode != 0:
+        raise RunError(f"ngspice exited with {process.returncode}, see {log}", cpu=cpu)
+    return values, cpu
 
 
 def with_options(text, line):
@@ -140,16 +150,16 @@ def run_deck(folder, name, text, names, retries=RETRY_OPTIONS):
     """Write and run a deck, again with each of retries while it stops on its time step.
 
     Returns the named values, the number of repeats and the CPU seconds of every attempt."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     attempts = ("",) + tuple(retries)
+    spent = 0.0
     for index, extra in enumerate(attempts):
         deck = Path(folder) / (f"{name}.sp" if index == 0 else f"{name}_retry{index}.sp")
         deck.write_text(with_options(text, extra))
         try:
-            values = run_ngspice(deck, names)
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            return values, index, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+            values, cpu = run_ngspice(deck, names)
+            return values, index, spent + cpu
         except RunError as error:
+            spent += error.cpu
             if "timestep too small" not in str(error).lower() or index == len(attempts) - 1:
                 raise
 

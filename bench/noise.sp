@@ -1,19 +1,14 @@
 noise: input-referred amplifier noise at 100 kHz in the held reset phase, plate noiseless
 .param trim_code=16 plate_gain=1.0 supply_start=0 run=0
 .param ripple=0 sense=0 t_ripple=1 t_sense=1 tc_hall=0
-* averager sampling capacitor, as drawn in hall_avg
-.param c_sample=2p
-.include ../cells/hall_ibias.spice
-.include ../cells/hall_biasbuf.spice
-.include ../cells/hall_refbuf.spice
-.include ../cells/hall_spin.spice
-.include ../cells/hall_inamp_opamp.spice
-.include ../cells/hall_inamp.spice
-.include ../cells/hall_avg.spice
+* averager sampling and hold capacitors, as drawn in hall_avg
+.param c_sample=2p c_hold=2p
+.include ../cells/hall_frontend.spice
 .include frontend_tb.inc
 
 vb b 0 0
 .csparam c_sample={c_sample}
+.csparam c_hold={c_hold}
 
 * reset holds phase 0, so vc2 in series with c2 drives the sense pair. the front end
 * is clocked, so its noise is an estimate: .noise of the held phase for the in-amp and
@@ -52,14 +47,10 @@ versn3 rsn3 0 0
 veaz az 0 {vdd}
 veth th 0 {vdd}
 
-* blocks as wired in hall_frontend_core
-xbias vdd 0 ibuf iamp iavg iref hall_ibias
-xa0 vdd 0 vref bhs bh ibuf hall_biasbuf
-xa6 vdd 0 vref outref iref hall_refbuf
-xspin vdd 0 bh bhs inp inn c1 c2 c3 c4 ebh1 ebh2 ebh3 ebh4 ebl1 ebl2 ebl3 ebl4 esa esb hall_spin
-xamp vdd 0 inp inn outref va trim0 trim1 trim2 trim3 trim4 iamp hall_inamp
-xavg vdd 0 va outref out iavg lva0 lva1 lva2 lva3 lref0 lref1 lref2 lref3
-+ rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3 az th hall_avg
+* the analog part of the core, with its wiring
+xana vdd 0 vref trim0 trim1 trim2 trim3 trim4 c1 c2 c3 c4 out outref bh bhs inp inn va
++ ebh1 ebh2 ebh3 ebh4 ebl1 ebl2 ebl3 ebl4 esa esb lva0 lva1 lva2 lva3 lref0 lref1 lref2 lref3
++ rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3 az th hall_frontend_analog
 
 .control
 * a failed operating point must void the run instead of falling back to a transient
@@ -77,31 +68,48 @@ set state_ok = $&state_ok
 noise v(va, outref) vc2 lin 1 100k 100k 1
 let gain = onoise_spectrum / inoise_spectrum
 let inamp = inoise_spectrum
-let switch = onoise_n.xspin.xsan2.nsg13_hv_nmos / gain
-let resistor = onoise_n.xamp.xr1_1.nr1 / gain
+let switch = onoise_n.xana.xspin.xsan2.nsg13_hv_nmos / gain
+* one poly unit outside the in-amp, whose extracted devices are renumbered, shows
+* that rppd makes noise
+let resistor = onoise_n.xana.xa6.xdiv.xr1.nr1 / gain
 echo "inamp_gain = $&gain"
 
 noise v(out, outref) vc2 lin 1 100k 100k
 let averager = onoise_spectrum / 100
 
-* four samples a frame of 2 kT/C_S each, scaled by C_S/C_F = 1/4 and by 100,
-* spread over the 12.5 kHz Nyquist band of the 25 kHz frame rate. it is taken
-* at 125 C at every corner, the upper bound over the temperature range
-let kelvin = 398.15
-let ktc = sqrt(4 * 2 * 1.380649e-23 * kelvin / c_sample) / 4 / 100 / sqrt(12.5e3)
+* the noise across c_f while a4 is in reset, which c_f keeps when the reset opens and
+* which then reaches a4's output one to one. it holds a4's own noise and that of REF
+* above the corner of the switch-reference filter. the first two analyses leave a
+* spectrum each, this one a spectrum and its integral
+noise v(xana.xavg.sn, xana.xavg.fb) vc2 dec 10 1k 1g
+setplot noise4
+let reset_total = onoise_total
 
-let en = sqrt(noise1.inamp^2 + averager^2 + ktc^2)
+* sampled noise, a frame at a time, spread over the 12.5 kHz Nyquist band of the
+* 25 kHz frame rate, all over 100: four samples of 2 kT/C_S each through
+* C_S/C_F = 1/4, the kT/C_H of a5's hold, and the noise kept on c_f at the reset.
+* the kT/C terms are taken at 125 C at every corner, the upper bound over the range
+let kelvin = 398.15
+let kt = 1.380649e-23 * kelvin
+let ktc_sample = sqrt(4 * 2 * kt / c_sample) / 4
+let ktc_hold = sqrt(kt / c_hold)
+let ktc = sqrt(ktc_sample^2 + ktc_hold^2) / 100 / sqrt(12.5e3)
+let reset_kept = reset_total / 100 / sqrt(12.5e3)
+
+let en = sqrt(noise1.inamp^2 + noise2.averager^2 + ktc^2 + reset_kept^2)
 let en_nv_rthz = en * 1e9
 let inamp_nv = noise1.inamp * 1e9
-let averager_nv = averager * 1e9
+let averager_nv = noise2.averager * 1e9
 let ktc_nv = ktc * 1e9
+let reset_nv = reset_kept * 1e9
 let switch_nv = noise1.switch * 1e9
 let resistor_nv = noise1.resistor * 1e9
 echo "en_inamp_nv_rthz = $&inamp_nv"
 echo "en_averager_nv_rthz = $&averager_nv"
 echo "en_ktc_nv_rthz = $&ktc_nv"
+echo "en_reset_nv_rthz = $&reset_nv"
 echo "en_sense_switch_nv_rthz = $&switch_nv"
-echo "en_r1_nv_rthz = $&resistor_nv"
+echo "en_ref_unit_nv_rthz = $&resistor_nv"
 
 * the total stands only on the held state and a gain near 100
 let gain_ok = (noise1.gain gt 80) & (noise1.gain lt 125)

@@ -21,12 +21,12 @@ xcd5 pb5 vdd cap_cmim w=26u l=26u                              ; 1 pF, holds a5'
 .ends hall_avg_bias
 
 * filtered switch reference
-* a sampling capacitor moves up to 1 pC through it at a track edge, which reaches REF
-* spread over about 0.7 us. c_f hangs on it in reset, so the time constant must stay
+* a sampling capacitor moves up to 2 pC through it at a track edge (2 pF across the 1 V
+* range of VA), which reaches REF spread over 0.3 to 0.7 us. c_f hangs on it in reset, so the time constant must stay
 * short enough for the kick at mid phase 1 to settle before the auto-zero ends, since
 * any error there reaches OUT one to one.
 .subckt hall_avg_refs REF REFS VSS
-xr REF REFS VSS rppd w=0.5u l=14u b=3                          ; 31 kOhm, 0.74 us with c_f and three c_s
+xr REF REFS VSS rppd w=0.5u l=14u b=3                          ; 31 kOhm, 0.31 us alone, 0.74 us in phase 1 with c_f and three c_s
 xc0 REFS VSS cap_cmim w=36.5u l=36.5u                          ; five 2 pF units
 xc1 REFS VSS cap_cmim w=36.5u l=36.5u
 xc2 REFS VSS cap_cmim w=36.5u l=36.5u

@@ -14,28 +14,15 @@ xwvalid VALID VSS cparasitic c=50f
 * everything but the sequencer, which the whole-circuit benches replace by its rtl
 .subckt hall_frontend_core VDD VSS VDDD VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 C1 C2 C3 C4 OUT OUTREF
 + PH0 PH1 PH2 PH3 TRK XFER RINT SH
-
-* bias and references
-xbias VDD VSS ibuf iamp iavg iref hall_ibias
-xa0 VDD VSS VREF bhs bh ibuf hall_biasbuf
-xa6 VDD VSS VREF OUTREF iref hall_refbuf
-
-* plate matrix
-xspin VDD VSS bh bhs inp inn C1 C2 C3 C4 ebh1 ebh2 ebh3 ebh4 ebl1 ebl2 ebl3 ebl4 esa esb hall_spin
-
-* signal path
-xamp VDD VSS inp inn OUTREF va TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 iamp hall_inamp
-xavg VDD VSS va OUTREF OUT iavg lva0 lva1 lva2 lva3 lref0 lref1 lref2 lref3
-+ rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3 az th hall_avg
+xana VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 C1 C2 C3 C4 OUT OUTREF bh bhs inp inn va
++ ebh1 ebh2 ebh3 ebh4 ebl1 ebl2 ebl3 ebl4 esa esb lva0 lva1 lva2 lva3 lref0 lref1 lref2 lref3
++ rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3 az th hall_frontend_analog
 
 * switch driver
 xdrv VDD VSS VDDD PH0 PH1 PH2 PH3 TRK XFER RINT SH ebh1 ebh2 ebh3 ebh4 ebl1 ebl2 ebl3 ebl4 esa esb
 + lva0 lva1 lva2 lva3 lref0 lref1 lref2 lref3 rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3 az th hall_drv
 
-* estimated wiring between blocks
-xwva va VSS cparasitic c=300f
-xwref OUTREF VSS cparasitic c=500f
-xwout OUT VSS cparasitic c=200f
+* sequencer outputs
 xwph0 PH0 VSS cparasitic c=20f
 xwph1 PH1 VSS cparasitic c=20f
 xwph2 PH2 VSS cparasitic c=20f
@@ -75,3 +62,39 @@ xwrsn3 rsn3 VSS cparasitic c=30f
 xwaz az VSS cparasitic c=30f
 xwth th VSS cparasitic c=30f
 .ends hall_frontend_core
+
+* the analog blocks alone, with the switch enables as ports. the noise bench holds the
+* enables at their reset levels here, since the whole core has no operating point that
+* ngspice finds
+.subckt hall_frontend_analog VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 C1 C2 C3 C4 OUT OUTREF
++ BH BHS INP INN VA EBH1 EBH2 EBH3 EBH4 EBL1 EBL2 EBL3 EBL4 ESA ESB LVA0 LVA1 LVA2 LVA3
++ LREF0 LREF1 LREF2 LREF3 RREF0 RREF1 RREF2 RREF3 RSN0 RSN1 RSN2 RSN3 AZ TH
+
+* bias and references
+xbias VDD VSS ibuf iamp iavg iref hall_ibias
+xa0 VDD VSS VREF BHS BH ibuf hall_biasbuf
+xa6 VDD VSS VREF OUTREF iref hall_refbuf
+
+* plate matrix
+xspin VDD VSS BH BHS INP INN C1 C2 C3 C4 EBH1 EBH2 EBH3 EBH4 EBL1 EBL2 EBL3 EBL4 ESA ESB hall_spin
+
+* signal path
+xamp VDD VSS INP INN OUTREF VA TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 iamp hall_inamp
+xavg VDD VSS VA OUTREF OUT iavg LVA0 LVA1 LVA2 LVA3 LREF0 LREF1 LREF2 LREF3
++ RREF0 RREF1 RREF2 RREF3 RSN0 RSN1 RSN2 RSN3 AZ TH hall_avg
+
+* estimated wiring between blocks
+xwva VA VSS cparasitic c=300f
+xwref OUTREF VSS cparasitic c=500f
+xwout OUT VSS cparasitic c=200f
+xwbh BH VSS cparasitic c=60f                                     ; plate drive, wide
+xwbhs BHS VSS cparasitic c=40f
+xwinp INP VSS cparasitic c=40f                                   ; matrix to in-amp, matched pair
+xwinn INN VSS cparasitic c=40f
+
+* bias lines, about 300 um each
+xwibuf ibuf VSS cparasitic c=50f
+xwiamp iamp VSS cparasitic c=50f
+xwiavg iavg VSS cparasitic c=50f
+xwiref iref VSS cparasitic c=50f
+.ends hall_frontend_analog

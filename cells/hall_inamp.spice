@@ -44,15 +44,15 @@ xr3b_2 r3b_1 r3b_2 VSS rppd w=2u l=77u
 xr3b_3 r3b_2 r3b_3 VSS rppd w=2u l=77u
 xr3b_4 r3b_3 x3p VSS rppd w=2u l=77u
 xrta0_1 x3n sa0 VSS rppd w=2u l=6.22u ; 0.5 % of r4 at code 16 plus the bit 0 switch
-xtna0 x3n tn0 sa0 VSS sg13_hv_nmos w=160u l=0.5u ng=16 ; 15 to 30 ohm, halved in width each bit so the law stays linear
+xtna0 x3n tn0 sa0 VSS sg13_hv_nmos w=160u l=0.5u ng=2 ; 15 to 30 ohm, halved in width each bit so the law stays linear, 80 um fingers keep the extracted netlist small
 xrta1_1 sa0 rta1_1 VSS rppd w=2u l=6.22u
 xrta1_2 rta1_1 sa1 VSS rppd w=2u l=6.22u
-xtna1 sa0 tn1 sa1 VSS sg13_hv_nmos w=80u l=0.5u ng=8
+xtna1 sa0 tn1 sa1 VSS sg13_hv_nmos w=80u l=0.5u ng=1 ; one finger from here on
 xrta2_1 sa1 rta2_1 VSS rppd w=2u l=6.22u
 xrta2_2 rta2_1 rta2_2 VSS rppd w=2u l=6.22u
 xrta2_3 rta2_2 rta2_3 VSS rppd w=2u l=6.22u
 xrta2_4 rta2_3 sa2 VSS rppd w=2u l=6.22u
-xtna2 sa1 tn2 sa2 VSS sg13_hv_nmos w=40u l=0.5u ng=4
+xtna2 sa1 tn2 sa2 VSS sg13_hv_nmos w=40u l=0.5u ng=1
 xrta3_1 sa2 rta3_1 VSS rppd w=2u l=6.22u
 xrta3_2 rta3_1 rta3_2 VSS rppd w=2u l=6.22u
 xrta3_3 rta3_2 rta3_3 VSS rppd w=2u l=6.22u
@@ -61,7 +61,7 @@ xrta3_5 rta3_4 rta3_5 VSS rppd w=2u l=6.22u
 xrta3_6 rta3_5 rta3_6 VSS rppd w=2u l=6.22u
 xrta3_7 rta3_6 rta3_7 VSS rppd w=2u l=6.22u
 xrta3_8 rta3_7 sa3 VSS rppd w=2u l=6.22u
-xtna3 sa2 tn3 sa3 VSS sg13_hv_nmos w=20u l=0.5u ng=2
+xtna3 sa2 tn3 sa3 VSS sg13_hv_nmos w=20u l=0.5u ng=1
 xrta4_1 sa3 rta4_1 VSS rppd w=2u l=6.22u
 xrta4_2 rta4_1 rta4_2 VSS rppd w=2u l=6.22u
 xrta4_3 rta4_2 rta4_3 VSS rppd w=2u l=6.22u
@@ -95,15 +95,15 @@ xr4a_13 r4a_12 r4a_13 VSS rppd w=2u l=77u
 xr4a_14 r4a_13 r4a_14 VSS rppd w=2u l=77u
 xr4a_15 r4a_14 VA VSS rppd w=2u l=77u
 xrtb0_1 x3p sb0 VSS rppd w=2u l=6.22u
-xtnb0 x3p tn0 sb0 VSS sg13_hv_nmos w=160u l=0.5u ng=16
+xtnb0 x3p tn0 sb0 VSS sg13_hv_nmos w=160u l=0.5u ng=2 ; fingers as the a side
 xrtb1_1 sb0 rtb1_1 VSS rppd w=2u l=6.22u
 xrtb1_2 rtb1_1 sb1 VSS rppd w=2u l=6.22u
-xtnb1 sb0 tn1 sb1 VSS sg13_hv_nmos w=80u l=0.5u ng=8
+xtnb1 sb0 tn1 sb1 VSS sg13_hv_nmos w=80u l=0.5u ng=1
 xrtb2_1 sb1 rtb2_1 VSS rppd w=2u l=6.22u
 xrtb2_2 rtb2_1 rtb2_2 VSS rppd w=2u l=6.22u
 xrtb2_3 rtb2_2 rtb2_3 VSS rppd w=2u l=6.22u
 xrtb2_4 rtb2_3 sb2 VSS rppd w=2u l=6.22u
-xtnb2 sb1 tn2 sb2 VSS sg13_hv_nmos w=40u l=0.5u ng=4
+xtnb2 sb1 tn2 sb2 VSS sg13_hv_nmos w=40u l=0.5u ng=1
 xrtb3_1 sb2 rtb3_1 VSS rppd w=2u l=6.22u
 xrtb3_2 rtb3_1 rtb3_2 VSS rppd w=2u l=6.22u
 xrtb3_3 rtb3_2 rtb3_3 VSS rppd w=2u l=6.22u
@@ -112,7 +112,7 @@ xrtb3_5 rtb3_4 rtb3_5 VSS rppd w=2u l=6.22u
 xrtb3_6 rtb3_5 rtb3_6 VSS rppd w=2u l=6.22u
 xrtb3_7 rtb3_6 rtb3_7 VSS rppd w=2u l=6.22u
 xrtb3_8 rtb3_7 sb3 VSS rppd w=2u l=6.22u
-xtnb3 sb2 tn3 sb3 VSS sg13_hv_nmos w=20u l=0.5u ng=2
+xtnb3 sb2 tn3 sb3 VSS sg13_hv_nmos w=20u l=0.5u ng=1
 xrtb4_1 sb3 rtb4_1 VSS rppd w=2u l=6.22u
 xrtb4_2 rtb4_1 rtb4_2 VSS rppd w=2u l=6.22u
 xrtb4_3 rtb4_2 rtb4_3 VSS rppd w=2u l=6.22u

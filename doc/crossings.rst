@@ -601,6 +601,21 @@ With the PMOS at 8 um, and with 7 um before the bench had its input wiring and
 corners (``build/runs/drv8``, ``drv8b`` and ``drv7``). These stops are the numerical trap
 described in the design notes, and not a circuit fault.
 
+Enables through skewed phase edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Some enables decode two sequencer outputs that change on one edge (RREF_0 and RREF_2 are
+not (ph1 or ph2)), so skew between those outputs could close a switch for a moment.
+``bench/blocks/drv_skew_tt.sp`` drives hall_drv through one frame twice, first with every
+falling sequencer output 5 ns ahead of every rising one and then 5 ns behind, and counts the
+enables that are off before and after an edge but rise above 20 % of VDD in between.
+``signoff sim bench/crossings.toml drv_skew`` at the four sign-off corners and the six
+crossings (``build/runs/drv_skew_all``, schematic) found no such pulse. The highest level of
+an enable that stayed off was 10.8 to 15.7 mV. The same deck with 300 ns of skew, a hand-made
+copy in ``build/runs/drv_skew``, found eight pulses to full VDD (RREF_0 and RREF_2 at the
+phase 1 to 2 edge, RSN_2 at the phase 3 to 0 edge and LREF_0 at the phase 0 to 1 edge, in
+both passes), so the count does see a pulse longer than the driver's closing delay.
+
 spin
 ~~~~
 

@@ -90,7 +90,7 @@ Output steps while A5 holds
    OUT - OUTREF jumped by +48 and -40 mV at ss_hot 0.3 us after falling clock edges, while A5
    held. Three paths added up. A4 and A5 shared one PMOS bias line, so A4's output swing
    reached A5's tail through the gate capacitance of A4's current sources. The sampling
-   capacitors dumped up to 1 pC into REF at each track edge, and the hold capacitor returned
+   capacitors dumped up to 2 pC into REF at each track edge, and the hold capacitor returned
    to VSS, so OUT did not follow REF. A5 now has its own bias line held to VDD by 1 pF, the
    switch reference is REF through a 31 kOhm and 10 pF filter (0.74 us), and the hold
    capacitor returns to REF. spin prints the largest excursion of OUT from its held value
@@ -162,6 +162,17 @@ Operating point of the whole front end
    (``signoff sim signoff/hall.toml noise``, build/runs/noise_src, schematic). The
    supply-rejection bench is a transient in the reset state, with the 1 MHz responses taken
    by correlation over ten periods, so it needs no operating point at all.
+
+Averager noise estimate short of two terms
+   The noise estimate counted the four sampling capacitors' kT/C but not the kT/C of A5's
+   2 pF hold capacitor, nor the noise that C_F keeps when A4 leaves reset. In reset C_F sits
+   between A4's summing node and the switch reference, so REF's noise above the corner of
+   the reference filter, and A4's own, is sampled there once a frame. The noise bench now
+   adds the hold capacitor's kT/C and integrates .noise across C_F in the reset state from
+   1 kHz to 1 GHz. At tt the terms are 12.9 nV/rtHz for the in-amp, 5.7 for kT/C and 9.5
+   for the reset, 17.0 in all (build/runs/noise_ref, extracted in-amp). Ten points a decade
+   give the reset term within 0.3 % of twenty. The resistor noise check moved from the
+   in-amp's R1, whose extracted devices are renumbered, to a unit of REF's divider.
 
 Stability bench without an operating point
    Once A0's loops drove hall_spin in phase 0 and the plate model, gmin and source stepping
@@ -235,10 +246,18 @@ Enable nets without wire load
    The 28 switch enables between hall_drv and the matrix and averager had no estimated wire
    load. Each now carries 30 fF, for about 150 um of wiring.
 
+   BH, BHS, INP, INN and the four bias lines between blocks had none either. They now carry
+   40 to 60 fF and 50 fF. The analog blocks and their wiring moved into their own subcircuit,
+   hall_frontend_analog, which hall_frontend_core and the noise bench both use, so the noise
+   bench no longer repeats the core's instance lines.
+
 Drift in one deck
    d_cosim's Icarus runs once a deck, so the second and third transients of a deck that
    steps the temperature left the sequencer stopped. drift became a command bench,
    ``bench/drift.py``, that runs one ngspice process a temperature.
+   The three processes now run side by side. One after another they made each drift job
+   14.6 minutes long, and the last of them ran on alone with four cores idle before the
+   planted fault's run.
 
 Spin run time
    The typical spin run takes 314 CPU-seconds with 1 aF on every node: 20428 time points,
@@ -256,6 +275,18 @@ Spin run time
    125 us instead of 165 us and takes 234 CPU-seconds at tt, with the same 8.3095 mV/mT and
    0.37 uV (build/runs/spin_short, schematic).
 
+CI time with the extracted in-amp
+   With the drawn in-amp in every whole-circuit row, one whole run in the work tree took 39.3
+   minutes on 8 cores and 235 CPU-minutes, against 28.5 minutes and 173 CPU-minutes with the
+   schematic in-amp. Three changes went in first. drift runs its three temperatures side by
+   side, which removed a 14.6-minute job from the end of the schedule. The whole-circuit
+   decks take ``xtrtol=12`` in place of 7, which saved a tenth of a typical spin run (327
+   against 364 CPU-seconds) and moved its held output by 0.015 mV at +10 mT and 0.008 mV at
+   0 mT. The noise bench's reset integral takes ten points a decade. The run is still bound
+   by CPU time: 33 whole-circuit runs of 340 to 420 CPU-seconds each, and the planted
+   fault's spin run of 6 minutes alone at the end. CI stays over its 30 minutes, and the
+   trim search on the model, which leaves one transistor run a plate gain, is the next cut.
+
 Extracted in-amp in the whole circuit
    With hall_inamp's extracted netlist (5.4 pF of wiring capacitance in 117000 um2) the
    typical spin run took 789 CPU-seconds against 419 for the schematic, both measured on a
@@ -269,3 +300,16 @@ Extracted in-amp in the whole circuit
    276 CPU-seconds. The transient is bound by the device loads and the time step at the
    switch edges, not by the matrix, so KLU gives no cure here (both runs beside two others on
    the machine).
+
+   The third attempt found the cost in the device count. Magic extracts every gate finger as
+   a device of its own, so the op-amps' 20 um fingers gave 392 MOS devices against 27
+   subcircuit lines, beside 3080 capacitors. With the parallel fingers merged by hand the
+   spin run took 1.13 times the schematic's CPU time, and without the coupling capacitors as
+   well 1.03 times (five runs side by side, so the times compare). The op-amps now have 80 to
+   100 um fingers and the trim switches one or two, with the same widths and lengths, and the
+   layout is four rows instead of seven: 106 MOS devices, 2609 capacitors, 125000 um2 and
+   5.65 pF of wiring. The phase margins, noise and supply rejection moved by at most 0.3
+   units. The typical spin run then took 364 CPU-seconds against 290 for the schematic, side
+   by side, with 8.3101 against 8.3102 mV/mT and 0.375 against 0.370 uV
+   (build/runs/spin_ab_ext and spin_ab_sch). Every whole-circuit row now simulates the
+   extracted in-amp.

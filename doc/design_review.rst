@@ -31,7 +31,8 @@ configuration's benches in ``signoff/hall.toml``.
        divide by zero.
      - misses a row
      - The held state is reset. Reset gives phase 0, A4 in reset, A5 tracking and every
-       sampling switch open. psrr and noise print the in-amp part and the averager part apart.
+       sampling capacitor cleared on the switch reference with its VA and summing-node
+       switches open. psrr and noise print the in-amp part and the averager part apart.
      - psrr_1mhz, noise_100khz
    * - 3
      - A4 and A5 offsets come after demodulation and give a worst of ten seeds near 50 uV.
@@ -144,10 +145,11 @@ Findings L1 to L8 each came with a failing case. Those still open stand in
        400 CPU-minutes with all of them finishing on the kit-cell sequencer.
      - breaks the CI budget
      - The RTL sequencer halves a spin run, and spin reads its offset from the first frame
-       and ends at 125 us (257 CPU-seconds at tt). The noise and stability benches take
-       seconds. A whole run of the front end took 28.5 minutes on 8 cores (173 CPU-minutes).
-       The trim search on the model is not built yet, and spin is still above 3 CPU-minutes.
-     - CPU time table in the README; spin's time open
+       and ends at 125 us. drift runs its three temperatures side by side. A whole run of
+       the front end took 28.5 minutes on 8 cores with the schematic in-amp and 39.3 minutes
+       (235 CPU-minutes) once every whole-circuit row simulated the extracted in-amp. The
+       trim search on the model is not built yet, and spin is still above 3 CPU-minutes.
+     - CPU time table in the README; CI time and spin's time open in ``signoff/pending``
    * - L3
      - Supply rejection at 1 MHz is 28.8 dB at ss_hot. REF carries the ripple, since A6
        no longer regulates at 1 MHz, and A3 does not pass it to VA.
@@ -193,3 +195,99 @@ Findings L1 to L8 each came with a failing case. Those still open stand in
      - The second circuit fault becomes the REF divider tapped at half of VREF, which fails
        the model's nonlinearity. It comes with the model.
      - pending with the model
+
+Review of the changed averager and reference
+--------------------------------------------
+
+The averager that was built differs from the plan's, A6 became a current-mirror OTA
+compensated by the decoupling on REF, A5's hold capacitor returns to REF and the switch
+reference is REF through a filter. The changed plan was reviewed against the specification
+alone, by hand calculation and a charge model of the averager with ideal switches. Findings
+C1 to C10 follow, with the design's answer to each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - RREF_0 = not (ph1 or ph2) goes high for the skew between ph1 falling and ph2 rising,
+       while LREF_0 closes, so C_S0 is shorted on REFS. With 0.5 ns of skew and 2 kOhm
+       switches 6 % of the sample is lost, 90 uV at the input.
+     - could miss residual_offset
+     - Every enable reaches its switch through hall_drv's delay cell, whose rise is slow and
+       whose fall is fast, so a pulse shorter than the closing delay (tens of ns) never
+       closes a switch. The decode is unchanged.
+     - drv_skew block bench at the sign-off corners and the six crossings, outside CI
+       (``doc/crossings.rst``), with 5 ns of skew either way
+   * - C2
+     - C_S0 and C_S1 are sampled against REFS, so A4's offset is not cancelled by its
+       auto-zero and Vos4/2 stays at A4, Vos4/200 at the input. With A5's offset and
+       pedestal the line reads 26 uV against its 15 uV allocation for 1 mV sigma per
+       amplifier.
+     - weakens a figure
+     - None. The ten mismatch seeds give 3.0 to 14.8 uV, schematic, against 60 uV (and the
+       30 uV stretch).
+     - residual_offset_mismatch
+   * - C3
+     - The averager's noise estimate left out the kT/C of A5's hold capacitor and the noise
+       that C_F keeps when A4 leaves reset, where REF noise above the switch-reference
+       corner is sampled. About 10 nV/rtHz against the 5 allocated.
+     - weakens a figure
+     - The noise bench adds the hold capacitor's kT/C and integrates .noise across C_F in
+       the reset state (1 kHz to 1 GHz), each sampled once a frame. The total stays under
+       30 nV/rtHz at every corner.
+     - noise_100khz (en_ktc_nv_rthz, en_reset_nv_rthz)
+   * - C4
+     - A4's DC gain is not budgeted. Finite gain leaves 1.8/A0 of gain error, 0.42 % of
+       drift if A0 falls from 60 to 50 dB over temperature.
+     - weakens a figure
+     - None. The measured drift of the whole chain is under 0.4 % at every corner.
+     - gain_drift
+   * - C5
+     - VALID could rise before OUT holds the first result, and a release of RST_N while
+       CLK is low could start phase 0 without its track half.
+     - weakens a figure
+     - None needed. The first running edge starts a whole phase 0 at a rising CLK edge, and
+       VALID rises at the start of the second frame's phase 1, when A5 starts holding the
+       first frame's result. spin reads each frame while A5 holds it in the next frame.
+     - spin (phase_sequence, valid_v); the valid window goes in the datasheet
+   * - C6
+     - With A4 in transfer the stability deck has no DC point, so A4 sits at a rail.
+     - weakens a figure
+     - The transfer and hold replicas of A4's loop have 1 GOhm across its feedback, a pole
+       near 20 Hz, and the deck has 1 TOhm from every node.
+     - phase_margin (pm_a4xfer)
+   * - C7
+     - A reset released near a clock edge can leave a one-hot ring with no phase or two,
+       which shorts the plate bias through the sense switches.
+     - weakens a figure
+     - None needed. The release is synchronised by two flops and the phases are decoded
+       from a two-bit counter, so every state is one-hot.
+     - the sequencer bench, not built yet
+   * - C8
+     - The REFS figures were low: a sampling capacitor moves up to 2 pC, and 31 kOhm with
+       10 pF is 0.31 us. The 0.74 us holds only in phase 1.
+     - cosmetic
+     - Comments in hall_avg and the design notes corrected.
+     - none
+   * - C9
+     - The reset description said every sampling switch is open, while the enables hold
+       every LREF and RREF switch closed in reset.
+     - cosmetic
+     - The description now says that reset clears every sampling capacitor on the switch
+       reference with its VA and summing-node switches open.
+     - none
+   * - C10
+     - REF sits below 0.75 VREF under the in-amp's load, and the A6 and bias current lines
+       of the plan are tight.
+     - cosmetic
+     - None. The benches carry REF as loaded, and the supply current is 0.87 mA at tt.
+     - supply_current
+
+One further case could not be shown from the plan: A0's stability with the matrix open at
+power-up, through its 300 kOhm hold path. The stability bench covers that state (pm_a0open).

@@ -219,6 +219,8 @@ def place_mos_group(drawing, devices, row, names, kind, bulk, x, y, pieces=None)
             model, nets, size = devices[name]
             w, l, ng = size["w"], size["l"], size["ng"]
             if name in pieces:
+                if ng % pieces[name]:
+                    raise SystemExit("%s: %d fingers do not split into %d pieces" % (name, ng, pieces[name]))
                 w, ng = w / pieces[name], ng // pieces[name]
         x += mos(drawing, row, model, w, l, ng, nets, x, y) + 1.2
         height = max(height, w / ng + 1.2)
@@ -232,35 +234,26 @@ def place_mos_group(drawing, devices, row, names, kind, bulk, x, y, pieces=None)
     return x + 3.0, height
 
 
-def opamp_row(drawing, devices, row, amp, count, x, y):
+def opamp(drawing, devices, row, amp, count, x, y):
     p = lambda name: amp + "." + name
     a, b = p("xm1"), p("xm2")
     pair = [a, b, b, a, b, a, a, b] if count == 4 else [a, b, b, a]
     _, nets, size = devices[a]
-    dummy = (2 * size["w"] / size["ng"], size["l"], 2)
+    dummy = (size["w"] / size["ng"], size["l"], 1)
     x, h1 = place_mos_group(drawing, devices, row, [p("xm5"), p("xm7")], "p", "VDD", x, y)
     x, h2 = place_mos_group(drawing, devices, row, ["dummy"] + pair + ["dummy"], "p", nets[3], x, y,
                             {a: count, b: count, "dummy": dummy})
     x, h3 = place_mos_group(drawing, devices, row, [p("xm3"), p("xm4"), p("xm6")], "n", "VSS", x, y)
     model, nets, size = devices[p("xrz")]
     rppd(drawing, row, size["w"], size["l"], nets, x, y + 0.6)
-    return max(h1, h2, h3, size["l"] + 1.0)
+    return x + size["w"] + 6.0, max(h1, h2, h3, size["l"] + 1.0)
 
 
 def row_plan(drawing, devices, trim_units):
     x0 = 40.0
 
-    def switches(y):
-        x, h1 = place_mos_group(drawing, devices, 0, ["xnb", "xnm"], "n", "VSS", x0, y)
-        x, h2 = place_mos_group(drawing, devices, 0, ["xpb"], "p", "VDD", x, y)
-        x, h3 = place_mos_group(drawing, devices, 0, ["xin%d" % k for k in range(5)], "n", "VSS", x, y)
-        x, h4 = place_mos_group(drawing, devices, 0, ["xip%d" % k for k in range(5)], "p", "VDD", x, y)
-        names = ["xtn%s%d" % (side, k) for k in range(5) for side in "ab"]
-        x, h5 = place_mos_group(drawing, devices, 0, names, "n", "VSS", x, y)
-        return max(h1, h2, h3, h4, h5)
-
     # bit 0 in the middle, every other bit's units mirrored about it
-    def segments(y):
+    def segments(x, y):
         groups = {}
         for side in "ab":
             for k, units in enumerate(trim_units):
@@ -269,33 +262,46 @@ def row_plan(drawing, devices, trim_units):
         for k in range(4, 0, -1):
             pairs += ["a%d" % k, "b%d" % k] * (trim_units[k] // 2)
         order = {"groups": groups, "sequence": common_centroid(pairs, ["a0", "b0"]), "dummy_l": 6.22}
-        resistor_row(drawing, devices, 1, order, x0, y + 0.6)
+        resistor_row(drawing, devices, 0, order, x, y + 0.6)
         return 6.22 + 1.0
 
+    # blocks with few pins go left, so the tracks running to the trunks cross few risers
+    def drivers(y):
+        x, h1 = place_mos_group(drawing, devices, 0, ["xnb", "xnm"], "n", "VSS", x0, y)
+        x, h2 = place_mos_group(drawing, devices, 0, ["xpb"], "p", "VDD", x, y)
+        x, h3 = place_mos_group(drawing, devices, 0, ["xin%d" % k for k in range(5)], "n", "VSS", x, y)
+        x, h4 = place_mos_group(drawing, devices, 0, ["xip%d" % k for k in range(5)], "p", "VDD", x, y)
+        return max(h1, h2, h3, h4, segments(x + 1.0, y))
+
+    # the trim switches and a3 are as tall as the resistor units, so they share a row
     def resistors(y):
+        names = ["xtn%s%d" % (side, k) for k in range(5) for side in "ab"]
+        x, h1 = place_mos_group(drawing, devices, 1, names, "n", "VSS", x0, y)
+        x, h2 = opamp(drawing, devices, 1, "xa3", 2, x, y)
         groups = {"3a": chain(devices, "r3a"), "3b": chain(devices, "r3b"),
                   "4a": chain(devices, "r4a"), "4b": chain(devices, "r4b")}
         pairs = ["4a", "4b", "3a", "4a", "4b", "3b", "4a", "4b", "3a",
                  "4a", "4b", "3b", "4a", "4b", "4a", "4b", "4a", "4b"]
         order = {"groups": groups, "sequence": common_centroid(pairs, ["4a", "4b"]), "dummy_l": 77.0}
-        x = resistor_row(drawing, devices, 2, order, x0, y + 0.6)
+        x = resistor_row(drawing, devices, 1, order, x, y + 0.6)
         groups = {"2a": chain(devices, "r2a"), "2b": chain(devices, "r2b"), "1": ["xr1_1"]}
         order = {"groups": groups, "sequence": common_centroid(["2a", "2b"] * 6, ["1"]), "dummy_l": 12.0}
-        resistor_row(drawing, devices, 2, order, x + 6.0, y + 0.6)
-        return 77.0 + 1.0
+        resistor_row(drawing, devices, 1, order, x + 6.0, y + 0.6)
+        return max(77.0 + 1.0, h1, h2)
 
-    def amplifier(row, amp, count):
-        return lambda y: opamp_row(drawing, devices, row, amp, count, x0, y)
+    def amplifiers(y):
+        x, h1 = opamp(drawing, devices, 2, "xa1", 4, x0, y)
+        x, h2 = opamp(drawing, devices, 2, "xa2", 4, x, y)
+        return max(h1, h2)
 
     def capacitors(y):
         x = x0
         for name in sorted(name for name in devices if name.split(".")[-1].startswith("xcc")):
             model, nets, size = devices[name]
-            x += mim(drawing, 6, size["w"], nets, x, y) + 8.0
+            x += mim(drawing, 3, size["w"], nets, x, y) + 8.0
         return 63.0
 
-    return [switches, segments, resistors, amplifier(3, "xa1", 4), amplifier(4, "xa2", 4),
-            amplifier(5, "xa3", 2), capacitors]
+    return [drivers, resistors, amplifiers, capacitors]
 
 
 def build(trim_units=(1, 2, 4, 8, 16)):

@@ -26,7 +26,7 @@ run() {
     fi
 }
 
-for bench in startup stability powerup ibias_block biasbuf_block refbuf_block inamp_block avg_block drv_block; do
+for bench in startup stability powerup ibias_block biasbuf_block refbuf_block inamp_block avg_block drv_block drv_skew; do
     run "$bench" "$devices"
 done
 run spin "$plate"

@@ -130,7 +130,8 @@ def parse_output(text, names=NAMES):
 
 
 def run_ngspice(deck):
-    return frontend_run.run_ngspice(deck, NAMES)
+    values, _ = frontend_run.run_ngspice(deck, NAMES)
+    return values
 
 
 def main():

@@ -19,65 +19,67 @@ VREF --> refbuf A6 (REF = 0.75 VREF) --> REF = OUTREF     ibias (constant gm) --
 ## Results
 
 The front end's rows come from one run of `signoff run signoff/hall.toml` in the work tree
-of commit b9d9c26 (SIGNOFF OPEN, with only the model, sequencer-bench and flow rows open).
-Every figure there is from the schematic: the transistor-level netlists of `cells/` with
-estimated wire loads, the in-amp included. The whole-circuit benches run the sequencer as its
-RTL (see below).
+of the commit that first put the drawn in-amp into the whole circuit (SIGNOFF OPEN, with only
+the model, sequencer-bench and flow rows open), and the noise figures from
+`signoff sim signoff/hall.toml noise` at the four corners on the same tree
+(build/runs/noise_dec10). Every whole-circuit row simulates hall_inamp extracted from its
+layout and every other block from its schematic, the transistor-level netlists of `cells/`
+with estimated wire loads. The whole-circuit benches run the sequencer as its RTL (see below).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| sensitivity at code 16 (spin), mV/mT | 7.5 to 8.8 | 8.310 | 8.304 | 8.305 | 8.279 |
-| residual offset (spin), uV | at most 60 | 0.37 | 1.15 | 0.62 | 1.82 |
-| residual offset, seeds 1 to 10 at tt (spin), uV | at most 60 | 3.02, 4.73, 6.62, 5.95, 14.78, 4.20, 3.54, 9.34, 5.48, 10.36 | | | |
-| supply current without the plate (spin), mA | at most 1.2 (tt) | 0.872 | 0.661 | 0.959 | 1.298 |
-| supply rejection at 1 MHz (psrr), dB | at least 40 | 49.7 | 47.6 | 45.1 | 51.4 |
-| gain drift -40 to 125 C (drift), % | within 3 | 0.164 | 0.056 | 0.056 | 0.392 |
-| noise at 100 kHz (noise), nV/rtHz | at most 30 | 13.4 | 12.0 | 17.2 | 15.1 |
-| trimmed sensitivity at plate_gain 0.95, 1.0, 1.05 (trim), mV/mT | 8.0784 to 8.2416 | 8.156, 8.165, 8.176 (codes 22, 12, 3) | | | |
-| least phase margin (stability), deg | at least 60 | 71.8 | 72.9 | 73.7 | 70.0 |
+| sensitivity at code 16 (spin), mV/mT | 7.5 to 8.8 | 8.309 | 8.305 | 8.306 | 8.280 |
+| residual offset (spin), uV | at most 60 | 0.29 | 0.97 | 0.42 | 1.83 |
+| residual offset, seeds 1 to 10 at tt (spin), uV | at most 60 | 1.01, 7.75, 14.90, 9.76, 8.96, 0.12, 4.01, 5.31, 2.37, 5.81 | | | |
+| supply current without the plate (spin), mA | at most 1.2 (tt) | 0.872 | 0.661 | 0.958 | 1.296 |
+| supply rejection at 1 MHz (psrr), dB | at least 40 | 49.8 | 47.6 | 45.3 | 51.7 |
+| gain drift -40 to 125 C (drift), % | within 3 | 0.155 | 0.054 | 0.054 | 0.375 |
+| noise at 100 kHz (noise), nV/rtHz | at most 30 | 17.0 | 15.2 | 20.5 | 19.4 |
+| trimmed sensitivity at plate_gain 0.95, 1.0, 1.05 (trim), mV/mT | 8.0784 to 8.2416 | 8.156, 8.165, 8.177 (codes 22, 12, 3) | | | |
+| least phase margin (stability), deg | at least 60 | 71.9 | 72.9 | 73.7 | 70.2 |
 | start-up of the reference (startup), us | at most 20 | 0 | 0 | 0 | 0 |
 | least break-before-make gap (spin), ns | at least 20 | 70.2 | 74.0 | 135.3 | 74.5 |
-| matrix delay after the hold edge (spin), ns | at least 50 | 92.3 | 100.3 | 160.7 | 95.6 |
-| bottom plate before top plate (spin), ns | at least 5 | 24.2 | 26.4 | 42.8 | 25.1 |
+| matrix delay after the hold edge (spin), ns | at least 50 | 92.6 | 100.1 | 160.8 | 95.5 |
+| bottom plate before top plate (spin), ns | at least 5 | 24.2 | 26.3 | 42.8 | 25.1 |
 | phases out of order over two frames (spin) | 0 | 0 | 0 | 0 | 0 |
-| OUT's excursion while A5 holds (spin), mV | at most 6 | 1.83 | 1.72 | 1.91 | 1.99 |
+| OUT's excursion while A5 holds (spin), mV | at most 6 | 1.86 | 1.73 | 1.91 | 2.01 |
 | A0 current at power-up (powerup), mA | at most 1 | 0.56 | 0.72 | 0.42 | 0.49 |
 | nonlinearity, model agreement, sequencer bench and flow | | not built | | | |
 | planted fault, phase 2 sense wiring swapped | function_tt fails | caught: 4.13 mV/mT | | | |
 
 The supply current is held to its limit at tt alone, as the specification sets it. ss_cold
 and ss_hot share the process, supply and passives, so their drift runs, which step the
-temperature themselves, are the same three runs. At tt the held output is 0.038 mV at 0 mT
-and 83.13 mV at +10 mT, a chain gain of 101.8 with the plate current of 0.49 mA. Two runs
-of the set stopped once on their time step and were repeated with 1 aF on every node (see
-the design notes): the cold drift run at ff_hot and the second trim run at plate_gain 1.0.
-The noise figures are estimates from .noise in the held reset phase, with a kT/C term for
-the sampling, as ngspice has no periodic noise analysis.
+temperature themselves, are the same three runs. At tt the held output is 0.030 mV at 0 mT
+and 83.12 mV at +10 mT, a chain gain of 101.8 with the plate current of 0.49 mA. Five of the
+33 whole-circuit runs stopped once on their time step and were repeated with 1 aF on every
+node (see the design notes): mismatch seeds 8, 9 and 10, the cold drift run at tt and the
+second trim run at plate_gain 1.05. The noise figures are estimates from .noise in the held
+reset phase, with the in-amp's noise, the kT/C of the sampling and hold capacitors and the
+noise that A4's feedback capacitor keeps at the end of its reset (12.9, 5.7 and 9.4 nV/rtHz
+at tt), as ngspice has no periodic noise analysis.
 
 The instrumentation amplifier is drawn (`layout/hall_inamp.py`, plot in
 `doc/hall_inamp_layout.png`) and signed off in `signoff/hall_inamp.toml`. One run of
 `signoff run signoff/hall_inamp.toml` on the same tree ended SIGNOFF PASS: DRC clean, LVS
-matched, 117000 um2 with 5.37 pF of extracted wiring, and the layout fault (bit 4 drawn with
+matched, 125000 um2 with 5.65 pF of extracted wiring, and the layout fault (bit 4 drawn with
 half its units) caught by LVS. Its trim rows are from the extracted netlist.
 
 | row (inamp bench, extracted) | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| worst code off the 0.5 % law, % | at most 0.25 | 0.064 | 0.059 | 0.109 | 0.023 |
-| gain at code 16 | | 101.99 | 102.06 | 101.84 | 101.51 |
-| code 0 and code 31 against code 16, % | | -8.06, +7.56 | -8.06, +7.56 | -7.89, +7.40 | -8.02, +7.52 |
+| worst code off the 0.5 % law, % | at most 0.25 | 0.064 | 0.059 | 0.110 | 0.024 |
+| gain at code 16 | | 101.99 | 102.07 | 101.85 | 101.53 |
+| code 0 and code 31 against code 16, % | | -8.06, +7.56 | -8.06, +7.55 | -7.89, +7.40 | -8.02, +7.52 |
 
-The whole-circuit rows above still simulate the schematic in-amp, because the extracted
-netlist more than doubles a spin run (see the design notes), and `signoff/pending` lists it.
 The crossing runs outside CI are recorded in `doc/crossings.rst`.
 
 Reading the waveforms of the four corner spin runs of that set (`spin_waves.txt`): VA - REF
 steps between -506.6 and +506.4 mV at 0 mT at tt, the 5 mV plate offset times 100 with the
 sign pattern (-, +, +, -) of phases 0 to 3, and by 83 mV more each way in the +10 mT frame
-(-423, +590, +423, -590 mV). BH sits 45 to 82 mV above VREF, the drop across the top-plate
-switch, and BHS within 0.2 to 2.4 mV of VREF once settled. While the matrix switches BHS
-swings by up to -789 and +513 mV (ss_cold) and is back within 5 mV 0.32 to 0.56 us after the
-phase edge. The held output stays within 2 mV of its value over every hold window (the
-output_glitch row).
+(-423, +590, +423, -590 mV). BH sits 45 (ff_hot) to 82 mV (ss_cold) above VREF, the drop
+across the top-plate switch, and BHS within 0.2 to 2.4 mV of VREF once settled. While the
+matrix switches BHS swings by up to -763 and +481 mV (ss_cold) and is back within 5 mV 0.31
+to 0.56 us after the phase edge. The held output stays within 2 mV of its value over every
+hold window (the output_glitch row).
 
 ## Use
 
@@ -118,7 +120,7 @@ SIGNOFF OPEN.
 
 | path | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, the top `hall_frontend` and `hall_frontend_core`, which is the top less its sequencer |
+| `cells/` | one SPICE subcircuit a block, the top `hall_frontend`, `hall_frontend_core`, which is the top less its sequencer, and `hall_frontend_analog`, the core less its driver |
 | `rtl/hall_seq.sv` | four-phase sequencer |
 | `bench/` | ngspice testbenches of the configuration, the drift command, the plate model and block testbenches |
 | `bench/seq/` | the sequencer's d_cosim wrapper for the whole-circuit transients |
@@ -156,21 +158,25 @@ them.
 
 ## CPU time
 
-CPU time of one run at tt, one ngspice thread, schematic, from the run above (eight runs at
-a time on 8 cores).
+CPU time of one run, one ngspice thread, from the whole run above, with eight jobs at a time
+on 8 cores and the drift bench's three runs side by side, so the machine was loaded to about
+sixteen runs at once for part of it. Every whole-circuit run simulates the extracted in-amp.
 
 | bench | CPU time |
 |---|---|
-| spin | 257 s (125 us of the whole circuit), 250 to 310 s over the corners and seeds |
-| drift | 850 s (three runs of 121 us, 250 to 310 s each) |
-| trim | about 5 minutes a run, two runs a plate gain |
-| psrr | about 1.5 minutes |
-| noise | about 5 s for all four corners |
+| spin | 379 s at tt (125 us of the whole circuit), 363 to 422 s over the corners and seeds |
+| drift | 1150 s at tt (three runs of 121 us, 365 to 412 s each, side by side) |
+| trim | 340 to 380 s a run, two runs a plate gain |
+| psrr | about 2 to 2.5 minutes |
+| noise | about 1 minute a corner |
 | stability | about 20 s |
 | startup | a few seconds |
 | powerup | about 2 minutes |
 
-The whole run took 28.5 minutes on 8 cores (173 CPU-minutes), of which the planted fault's
-spin run was the last 4.3 minutes. CI (`.ci/run` on a clean clone of commit b137a1a, with an
-empty HOME) took 30 minutes 57 seconds on 8 cores and 190 CPU-minutes, over the 30 minutes
-that it aims at. spin is over the plan's 3 CPU-minutes. `signoff/pending` lists both.
+The whole run took 39.3 minutes on 8 cores (235 CPU-minutes), of which the planted fault's
+spin run was the last 6.1 minutes, alone. The whole-circuit runs alone took 206 CPU-minutes.
+With the schematic in-amp the same run took 28.5 minutes and 173 CPU-minutes, and CI
+(`.ci/run` on a clean clone, empty HOME) 30 minutes 57 seconds. A typical spin run took 364
+CPU-seconds with the extracted in-amp against 290 with the schematic one, side by side with
+two other runs. CI is over the 30 minutes that it aims at, and spin over the plan's 3
+CPU-minutes. `signoff/pending` lists both.

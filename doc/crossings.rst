@@ -620,7 +620,12 @@ spin
 ~~~~
 
 The whole circuit from reset, with the plate's Hall term scaled by the mobility ratio
-(1.441 at -40 C and 0.611 at 125 C). Neither run needed a repeat, and each took about 5.4 CPU-minutes.
+(1.441 at -40 C and 0.611 at 125 C). This is a rerun with the spin bench as it stands now
+(frame 0 at 0 mT, frame 1 at +10 mT, 125 us), the 7 um phase delay in hall_drv and the
+extracted in-amp: ``signoff sim bench/crossings.toml spin --corner
+tt_hall_cold,tt_hall_hot`` in ``build/runs/spin_tc_hall``. The cold run stopped once on its
+time step and passed when repeated with 1 aF on every node. The runs took 398 and 354
+CPU-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -631,33 +636,33 @@ The whole circuit from reset, with the plate's Hall term scaled by the mobility 
      - Limit
      - Result
    * - sens_mv_per_mt (mV/mT)
-     - 11.983
+     - 11.982
      - 5.059
      - 7.5 to 8.8
      - failed at both
    * - offset_uv (uV)
-     - 0.478
-     - 2.420
+     - 0.426
+     - 2.533
      - at most 60
      - met
    * - idd_ma (mA)
      - 0.763
-     - 1.107
+     - 1.106
      - at most 1.2 (held at tt alone)
      - met
    * - min_gap_ns (ns)
-     - 60.9
-     - 118.6
+     - 51.5
+     - 102.9
      - at least 20
      - met
    * - matrix_delay_ns (ns)
-     - 66.3
-     - 106.2
+     - 75.6
+     - 121.9
      - at least 50
      - met
    * - plate_order_ns (ns)
      - 19.5
-     - 32.3
+     - 32.2
      - at least 5
      - met
    * - phase_faults
@@ -665,19 +670,19 @@ The whole circuit from reset, with the plate's Hall term scaled by the mobility 
      - 0
      - 0
      - met
+   * - out_glitch_mv (mV)
+     - 1.99
+     - 1.82
+     - at most 6
+     - met
    * - plate_ma (mA)
      - 0.708
-     - 0.297
+     - 0.298
      - none
      -
    * - chain_gain
-     - 146.9
+     - 146.8
      - 62.0
-     - none
-     -
-   * - out_glitch_mv (mV)
-     - 1.98
-     - 1.82
      - none
      -
 
@@ -686,11 +691,11 @@ Hall voltage follows the mobility law with tc_hall on. The specification judges 
 with tc_hall off, and its gain-drift row excludes the plate's mobility drift, so nothing in
 the front end compensates it. The bench refers its gain to a fixed 81.6 uV/mT, so its chain
 gain carries the mobility ratio. Divided by that ratio, the electronic gain is 101.9 at
--40 C and 101.5 at 125 C (101.8 at tt), and the sensitivity is 8.31 and 8.28 mV/mT, inside
+-40 C and 101.5 at 125 C (101.8 at tt), and the sensitivity is 8.32 and 8.28 mV/mT, inside
 the window. VA - REF stays within -0.64 to +0.64 V in the +10 mT frame, well inside its
 +-1.0 V range, so no stage clips. The offset divided by the electronic gain instead of the
-chain gain is 0.69 uV cold and 1.48 uV hot. These two runs used the spin bench as it stood
-then, with two frames at 0 mT and the hall_drv phase delay at 6 um.
+chain gain is 0.61 uV cold and 1.55 uV hot. The earlier run of these two corners, with two
+frames at 0 mT and the phase delay at 6 um, gave the same sensitivities to 0.001 mV/mT.
 
 Not run
 -------

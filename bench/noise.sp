@@ -77,10 +77,11 @@ echo "inamp_gain = $&gain"
 noise v(out, outref) vc2 lin 1 100k 100k
 let averager = onoise_spectrum / 100
 
-* the noise across c_f while a4 is in reset, which c_f keeps when the reset opens and
-* which then reaches a4's output one to one. it holds a4's own noise and that of REF
-* above the corner of the switch-reference filter. the first two analyses leave a
-* spectrum each, this one a spectrum and its integral
+* the noise between the summing node and the switch reference while a4 is in reset. c_f
+* and the precharged c_s2 and c_s3 all keep it when the reset opens, so it reaches a4's
+* output times (c_f + 2 c_s)/c_f = 1.5. it holds a4's own noise and that of REF above
+* the corner of the switch-reference filter. the first two analyses leave a spectrum
+* each, this one a spectrum and its integral
 noise v(xana.xavg.sn, xana.xavg.fb) vc2 dec 10 1k 1g
 setplot noise4
 let reset_total = onoise_total
@@ -94,7 +95,7 @@ let kt = 1.380649e-23 * kelvin
 let ktc_sample = sqrt(4 * 2 * kt / c_sample) / 4
 let ktc_hold = sqrt(kt / c_hold)
 let ktc = sqrt(ktc_sample^2 + ktc_hold^2) / 100 / sqrt(12.5e3)
-let reset_kept = reset_total / 100 / sqrt(12.5e3)
+let reset_kept = 1.5 * reset_total / 100 / sqrt(12.5e3)
 
 let en = sqrt(noise1.inamp^2 + noise2.averager^2 + ktc^2 + reset_kept^2)
 let en_nv_rthz = en * 1e9

@@ -168,10 +168,12 @@ Averager noise estimate short of two terms
    2 pF hold capacitor, nor the noise that C_F keeps when A4 leaves reset. In reset C_F sits
    between A4's summing node and the switch reference, so REF's noise above the corner of
    the reference filter, and A4's own, is sampled there once a frame. The noise bench now
-   adds the hold capacitor's kT/C and integrates .noise across C_F in the reset state from
-   1 kHz to 1 GHz. At tt the terms are 12.9 nV/rtHz for the in-amp, 5.7 for kT/C and 9.5
-   for the reset, 17.0 in all (build/runs/noise_ref, extracted in-amp). Ten points a decade
-   give the reset term within 0.3 % of twenty. The resistor noise check moved from the
+   adds the hold capacitor's kT/C and integrates .noise between the summing node and the
+   switch reference in the reset state from 1 kHz to 1 GHz. C_F and the precharged C_S2 and
+   C_S3 all keep that noise, so it counts 1.5 times at A4's output. At tt the terms are
+   12.9 nV/rtHz for the in-amp, 5.7 for kT/C and 14.1 for the reset, 20.0 in all, and the
+   worst corner is ss_hot with 23.4 (build/runs/noise_kept, extracted in-amp). Ten points a
+   decade give the reset term within 0.3 % of twenty. The resistor noise check moved from the
    in-amp's R1, whose extracted devices are renumbered, to a unit of REF's divider.
 
 Stability bench without an operating point

@@ -238,9 +238,10 @@ C1 to C10 follow, with the design's answer to each.
        that C_F keeps when A4 leaves reset, where REF noise above the switch-reference
        corner is sampled. About 10 nV/rtHz against the 5 allocated.
      - weakens a figure
-     - The noise bench adds the hold capacitor's kT/C and integrates .noise across C_F in
-       the reset state (1 kHz to 1 GHz), each sampled once a frame. The total stays under
-       30 nV/rtHz at every corner.
+     - The noise bench adds the hold capacitor's kT/C and integrates .noise between the
+       summing node and the switch reference in the reset state (1 kHz to 1 GHz), counted
+       1.5 times for C_F and the two precharged sampling capacitors. The total is 17.7 to
+       23.4 nV/rtHz against 30.
      - noise_100khz (en_ktc_nv_rthz, en_reset_nv_rthz)
    * - C4
      - A4's DC gain is not budgeted. Finite gain leaves 1.8/A0 of gain error, 0.42 % of

@@ -22,7 +22,7 @@ The front end's rows come from one run of `signoff run signoff/hall.toml` in the
 of the commit that first put the drawn in-amp into the whole circuit (SIGNOFF OPEN, with only
 the model, sequencer-bench and flow rows open), and the noise figures from
 `signoff sim signoff/hall.toml noise` at the four corners on the same tree
-(build/runs/noise_dec10). Every whole-circuit row simulates hall_inamp extracted from its
+(build/runs/noise_kept). Every whole-circuit row simulates hall_inamp extracted from its
 layout and every other block from its schematic, the transistor-level netlists of `cells/`
 with estimated wire loads. The whole-circuit benches run the sequencer as its RTL (see below).
 
@@ -34,7 +34,7 @@ with estimated wire loads. The whole-circuit benches run the sequencer as its RT
 | supply current without the plate (spin), mA | at most 1.2 (tt) | 0.872 | 0.661 | 0.958 | 1.296 |
 | supply rejection at 1 MHz (psrr), dB | at least 40 | 49.8 | 47.6 | 45.3 | 51.7 |
 | gain drift -40 to 125 C (drift), % | within 3 | 0.155 | 0.054 | 0.054 | 0.375 |
-| noise at 100 kHz (noise), nV/rtHz | at most 30 | 17.0 | 15.2 | 20.5 | 19.4 |
+| noise at 100 kHz (noise), nV/rtHz | at most 30 | 20.0 | 17.7 | 23.4 | 23.2 |
 | trimmed sensitivity at plate_gain 0.95, 1.0, 1.05 (trim), mV/mT | 8.0784 to 8.2416 | 8.156, 8.165, 8.177 (codes 22, 12, 3) | | | |
 | least phase margin (stability), deg | at least 60 | 71.9 | 72.9 | 73.7 | 70.2 |
 | start-up of the reference (startup), us | at most 20 | 0 | 0 | 0 | 0 |
@@ -55,8 +55,8 @@ and 83.12 mV at +10 mT, a chain gain of 101.8 with the plate current of 0.49 mA.
 node (see the design notes): mismatch seeds 8, 9 and 10, the cold drift run at tt and the
 second trim run at plate_gain 1.05. The noise figures are estimates from .noise in the held
 reset phase, with the in-amp's noise, the kT/C of the sampling and hold capacitors and the
-noise that A4's feedback capacitor keeps at the end of its reset (12.9, 5.7 and 9.4 nV/rtHz
-at tt), as ngspice has no periodic noise analysis.
+noise that A4's feedback capacitor and two sampling capacitors keep at the end of its reset
+(12.9, 5.7 and 14.1 nV/rtHz at tt), as ngspice has no periodic noise analysis.
 
 The instrumentation amplifier is drawn (`layout/hall_inamp.py`, plot in
 `doc/hall_inamp_layout.png`) and signed off in `signoff/hall_inamp.toml`. One run of

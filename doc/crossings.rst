@@ -611,10 +611,11 @@ falling sequencer output 5 ns ahead of every rising one and then 5 ns behind, an
 enables that are off before and after an edge but rise above 20 % of VDD in between.
 ``signoff sim bench/crossings.toml drv_skew`` at the four sign-off corners and the six
 crossings (``build/runs/drv_skew_all``, schematic) found no such pulse. The highest level of
-an enable that stayed off was 10.8 to 15.7 mV. The same deck with 300 ns of skew, a hand-made
-copy in ``build/runs/drv_skew``, found eight pulses to full VDD (RREF_0 and RREF_2 at the
-phase 1 to 2 edge, RSN_2 at the phase 3 to 0 edge and LREF_0 at the phase 0 to 1 edge, in
-both passes), so the count does see a pulse longer than the driver's closing delay.
+an enable that stayed off was 10.8 to 15.7 mV. A copy of an earlier form of the
+deck, whose two passes both let the falling outputs lead, by 300 ns, at tt
+(``build/runs/drv_skew``), found four pulses to full VDD in each pass (RREF_0 and RREF_2 at
+the phase 1 to 2 edge, RSN_2 at the phase 3 to 0 edge and LREF_0 at the phase 0 to 1 edge),
+so the count does see a pulse longer than the driver's closing delay.
 
 spin
 ~~~~

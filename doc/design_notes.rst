@@ -305,9 +305,9 @@ Extracted in-amp in the whole circuit
 
    The third attempt found the cost in the device count. Magic extracts every gate finger as
    a device of its own, so the op-amps' 20 um fingers gave 392 MOS devices against 27
-   subcircuit lines, beside 3080 capacitors. With the parallel fingers merged by hand the
-   spin run took 1.13 times the schematic's CPU time, and without the coupling capacitors as
-   well 1.03 times (five runs side by side, so the times compare). The op-amps now have 80 to
+   subcircuit lines, beside 3080 capacitors. With the parallel fingers of that netlist merged
+   into one device each the spin run took 1.13 times the schematic's CPU time, and without
+   the coupling capacitors as well 1.03 times (five runs side by side, so the times compare). The op-amps now have 80 to
    100 um fingers and the trim switches one or two, with the same widths and lengths, and the
    layout is four rows instead of seven: 106 MOS devices, 2609 capacitors, 125000 um2 and
    5.65 pF of wiring. The phase margins, noise and supply rejection moved by at most 0.3

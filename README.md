@@ -175,8 +175,9 @@ sixteen runs at once for part of it. Every whole-circuit run simulates the extra
 
 The whole run took 39.3 minutes on 8 cores (235 CPU-minutes), of which the planted fault's
 spin run was the last 6.1 minutes, alone. The whole-circuit runs alone took 206 CPU-minutes.
-With the schematic in-amp the same run took 28.5 minutes and 173 CPU-minutes, and CI
-(`.ci/run` on a clean clone, empty HOME) 30 minutes 57 seconds. A typical spin run took 364
+CI (`.ci/run` on a clean clone of commit 8737330, with an empty HOME) took 38.5 minutes
+and 241 CPU-minutes, with the same figures and the same five repeats. With the schematic
+in-amp the whole run had taken 28.5 minutes and 173 CPU-minutes, and CI 31 minutes. A typical spin run took 364
 CPU-seconds with the extracted in-amp against 290 with the schematic one, side by side with
 two other runs. CI is over the 30 minutes that it aims at, and spin over the plan's 3
 CPU-minutes. `signoff/pending` lists both.

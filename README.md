@@ -19,10 +19,11 @@ VREF --> refbuf A6 (REF = 0.75 VREF) --> REF = OUTREF     ibias (constant gm) --
 ## Results
 
 The front end's rows come from one run of `signoff run signoff/hall.toml` in the work tree
-of the commit that first put the drawn in-amp into the whole circuit (SIGNOFF OPEN, with only
-the model, sequencer-bench and flow rows open), and the noise figures from
-`signoff sim signoff/hall.toml noise` at the four corners on the same tree
-(build/runs/noise_kept). Every whole-circuit row simulates hall_inamp extracted from its
+of commit 47c466a, which first put the drawn in-amp into the whole circuit (SIGNOFF OPEN,
+with only the model, sequencer-bench and flow rows open). The noise figures come from
+`signoff sim signoff/hall.toml noise` at the four corners on commit 8737330, whose noise
+bench counts the noise kept at A4's reset 1.5 times (build/runs/noise_kept). CI on a clean
+clone of 8737330 printed every figure of the table again. Every whole-circuit row simulates hall_inamp extracted from its
 layout and every other block from its schematic, the transistor-level netlists of `cells/`
 with estimated wire loads. The whole-circuit benches run the sequencer as its RTL (see below).
 
@@ -177,7 +178,7 @@ The whole run took 39.3 minutes on 8 cores (235 CPU-minutes), of which the plant
 spin run was the last 6.1 minutes, alone. The whole-circuit runs alone took 206 CPU-minutes.
 CI (`.ci/run` on a clean clone of commit 8737330, with an empty HOME) took 38.5 minutes
 and 241 CPU-minutes, with the same figures and the same five repeats. With the schematic
-in-amp the whole run had taken 28.5 minutes and 173 CPU-minutes, and CI 31 minutes. A typical spin run took 364
-CPU-seconds with the extracted in-amp against 290 with the schematic one, side by side with
-two other runs. CI is over the 30 minutes that it aims at, and spin over the plan's 3
+in-amp the whole run had taken 28.5 minutes and 173 CPU-minutes, and CI 31 minutes. A
+typical spin run took 364 CPU-seconds with the extracted in-amp against 290 with the
+schematic one, side by side with two other runs. CI is over the 30 minutes that it aims at, and spin over the plan's 3
 CPU-minutes. `signoff/pending` lists both.

@@ -20,6 +20,15 @@ INSTANCE = ("xfe vdd 0 vddd vref clk rst_n trim0 trim1 trim2 trim3 trim4 c1 c2 c
 OPTIONS = ".options method=gear reltol=1e-4 xtrtol=12"
 PLATE_UV_PER_MT = 81.6
 
+# every frame's result is read at one instant of its hold window, 4.8 us into phase 1 of
+# the next frame. A5 holds from the start of that phase, and OUT - OUTREF settles within
+# 4 us of each clock edge, since REF steps there. ngspice's avg measure fails or reads 0
+# over a window that holds fewer than two time points, which the 500 ns steps of a quiet
+# hold can leave, so the output is interpolated at one time instead
+T_PHASE = 10e-6
+T_FRAME = 40e-6
+READ_IN_HOLD = 4.8e-6
+
 # now and then ngspice stops with "timestep too small" on a switching edge, and any
 # change to the matrix, however small, moves or removes the stop. a stopped run is
 # repeated with 1 aF, then 10 aF, on every node, a thousandth of any drawn net
@@ -61,6 +70,18 @@ def run_params(trim_code=16, plate_gain=1.0):
         raise RunError(f"SIGNOFF_TC_HALL is {tc_hall!r}, expected 0 or 1")
     return [f".param trim_code={trim_code} plate_gain={plate_gain:g} supply_start=0 run=1",
             f".param ripple=0 sense=0 t_ripple=1 t_sense=1 tc_hall={tc_hall}"]
+
+
+def read_time(frame):
+    """Time, in seconds after the first running edge, at which a frame's held output is read."""
+    return (frame + 1) * T_FRAME + T_PHASE + READ_IN_HOLD
+
+
+def read_lines(names):
+    """.control lines that set name_at for frames 0, 1, ... and stop, the end of the run."""
+    lines = [f"let {name}_at = t_run + {read_time(frame) * 1e6:g}e-6" for frame, name in enumerate(names)]
+    lines.append(f"let stop = t_run + {read_time(len(names) - 1) * 1e6 + 0.2:g}e-6")
+    return "\n".join(lines)
 
 
 def deck_text(title, circuit_files, params, body, fixture=FIXTURE, instance=INSTANCE):

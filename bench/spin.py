@@ -6,10 +6,9 @@ import sys
 
 import frontend_run
 import spin_edges
-from frontend_run import OPTIONS, PLATE_UV_PER_MT, RunError
+from frontend_run import OPTIONS, PLATE_UV_PER_MT, T_FRAME, RunError
 
 FIELD_MT = 10.0
-T_FRAME = 40e-6
 NAMES = ("spin_out_f0", "spin_out_f1", "spin_valid", "spin_isupply", "spin_iplate")
 ENABLES = ("ebh1 ebh2 ebh3 ebh4 ebl1 ebl2 ebl3 ebl4 esa esb az th "
            "lva0 lva1 lva2 lva3 lref0 lref1 lref2 lref3 rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3").split()
@@ -19,33 +18,30 @@ BODY = f"""\
 vb b 0 pwl(0 0 {{t_run+t_frame+0.5u}} 0 {{t_run+t_frame+0.6u}} {FIELD_MT:g})
 
 .csparam t_run={{t_run}}
+.csparam t_frame_s={{t_frame}}
 {OPTIONS}
 
 .control
+{frontend_run.read_lines(("zero", "field"))}
+let supply_from = t_run + t_frame_s
+let supply_to = t_run + 2*t_frame_s
 save v(out) v(outref) v(valid) v(clk) v(b) v(xfe.xcore.va) v(xfe.xcore.bh) v(xfe.xcore.bhs)
 + i(vdd) i(vddd) i(vc1) i(vc2) i(vc3) i(vc4) v(xfe.ph0) v(xfe.ph1) v(xfe.ph2) v(xfe.ph3)
 + {" ".join(f"v(xfe.xcore.{name})" for name in ENABLES)}
-tran 50n 125u 0 500n uic
+tran 50n $&stop 0 500n uic
 
 * held output of frames 0 and 1, read in the next frame while a5 holds. the field
 * steps at the frame boundary, so frame 1 is a whole frame at +10 mT
-let us = 1e-6
-let w0a = t_run + 62*us
-let w0b = t_run + 78*us
-let w1a = t_run + 91*us
-let w1b = t_run + 99*us
-let isa = t_run + 40*us
-let isb = t_run + 80*us
 let dout = v(out) - v(outref)
-meas tran out_f0 avg dout from=$&w0a to=$&w0b
-meas tran out_f1 avg dout from=$&w1a to=$&w1b
-meas tran valid_end find v(valid) at=$&w1b
+meas tran out_f0 find dout at=$&zero_at
+meas tran out_f1 find dout at=$&field_at
+meas tran valid_end find v(valid) at=$&field_at
 
 * supply current over frame 1, and the plate current that is taken from it
 let iplate = (abs(i(vc1)) + abs(i(vc2)) + abs(i(vc3)) + abs(i(vc4))) / 2
 let isupply = -i(vdd) - i(vddd)
-meas tran isup avg isupply from=$&isa to=$&isb
-meas tran iplt avg iplate from=$&isa to=$&isb
+meas tran isup avg isupply from=$&supply_from to=$&supply_to
+meas tran iplt avg iplate from=$&supply_from to=$&supply_to
 echo "spin_out_f0 = $&out_f0"
 echo "spin_out_f1 = $&out_f1"
 echo "spin_valid = $&valid_end"

@@ -53,10 +53,13 @@ xwz z vss cparasitic c=10f
 .ends hall_avg_a4
 
 * output buffer op-amp
+* the pair sits in its own well tied to tail. with the well on vdd, the pair's gate-to-well
+* capacitance (about 0.6 pF) held the hold node against vdd, and a quarter of every move
+* of REF was lost from the held output
 .subckt hall_avg_a5 vdd vss inp inn out pb
 xtail tail pb vdd vdd sg13_hv_pmos w=24u l=2u ng=4
-xin1 x1 inn tail vdd sg13_hv_pmos w=60u l=8u ng=6            ; 480 um2, sigma(vos) 0.3 mV
-xin2 x2 inp tail vdd sg13_hv_pmos w=60u l=8u ng=6
+xin1 x1 inn tail tail sg13_hv_pmos w=60u l=8u ng=6           ; 480 um2, sigma(vos) 0.3 mV
+xin2 x2 inp tail tail sg13_hv_pmos w=60u l=8u ng=6
 xld1 x1 x1 vss vss sg13_hv_nmos w=4u l=20u ng=1              ; long, low gm against pair
 xld2 x2 x1 vss vss sg13_hv_nmos w=4u l=20u ng=1
 xdrv out x2 vss vss sg13_hv_nmos w=40u l=20u ng=5            ; 10x load density
@@ -64,6 +67,7 @@ xsrc out pb vdd vdd sg13_hv_pmos w=120u l=2u ng=10           ; 50 uA
 xrz x2 z vss rppd w=0.5u l=40u b=0                           ; 21 kOhm, zero near the 5 pF output pole
 xcc z out cap_cmim w=70u l=70u                               ; 7.4 pF, 75 degrees or more at every corner
 xwt tail vss cparasitic c=10f
+xwwell tail vss cparasitic c=200f                            ; pair well to substrate, estimated
 xwx1 x1 vss cparasitic c=10f
 xwx2 x2 vss cparasitic c=20f                                 ; pair, xdrv gate and xrz
 xwz z vss cparasitic c=10f

@@ -152,6 +152,11 @@ gives 0.014 us, met.
 stability
 ~~~~~~~~~
 
+This table and the hall_avg tables below are from a rerun after A5's input pair got its own
+well (``signoff sim bench/crossings.toml stability``, then ``avg_block`` and ``avg_hold``, at
+the six crossings, in ``build/runs/cross_stability``, ``cross_avg_block`` and
+``cross_avg_hold``, schematic). A5's own margin is 74.8 to 90.5 degrees there.
+
 .. list-table::
    :header-rows: 1
 
@@ -161,12 +166,12 @@ stability
      - Limit
      - Result
    * - ff_low_hot
-     - 70.4
+     - 70.5
      - A3
      - at least 60 deg
      - met
    * - ff_high_cold
-     - 68.5
+     - 68.6
      - A3
      - at least 60 deg
      - met
@@ -177,7 +182,7 @@ stability
      - met
    * - ss_bcs_hot
      - 71.0
-     - A3
+     - A4 in reset
      - at least 60 deg
      - met
    * - ff_wcs_cold
@@ -186,7 +191,7 @@ stability
      - at least 60 deg
      - met
    * - ff_wcs_hot
-     - 73.4
+     - 73.5
      - A3
      - at least 60 deg
      - met
@@ -496,35 +501,73 @@ It has no limit.
      - Error, first frame (mV)
      - Supply (uA)
    * - ff_low_hot
-     - 99.88
-     - -0.120
-     - -0.120
+     - 99.92
+     - -0.077
+     - -0.077
      - 183
    * - ff_high_cold
-     - 100.33
-     - 0.327
-     - 0.329
-     - 187
+     - 100.30
+     - 0.295
+     - 0.297
+     - 188
    * - ss_bcs_cold
-     - 100.14
-     - 0.143
-     - 0.085
+     - 100.13
+     - 0.126
+     - 0.167
      - 182
    * - ss_bcs_hot
-     - 99.92
-     - -0.079
-     - -0.079
+     - 99.95
+     - -0.053
+     - -0.053
      - 181
    * - ff_wcs_cold
-     - 100.26
-     - 0.261
-     - 0.261
-     - 187
+     - 100.24
+     - 0.239
+     - 0.239
+     - 188
    * - ff_wcs_hot
-     - 99.98
-     - -0.016
-     - -0.016
+     - 99.97
+     - -0.027
+     - -0.027
      - 186
+
+``bench/blocks/avg_hold_tt.sp`` runs the same pattern with REF stepping by +1.1, +1.0 and
+-0.1 mV in phases 1 to 3, as it does in the whole circuit at tt, and prints the held output
+at the end of each phase of the hold window against the value tracked at the end of phase 0.
+The common part of the three is the hold switch's charge and, at 125 C, the droop of the hold
+node's leakage over 30 us. It has no limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase 1 (uV)
+     - Phase 2 (uV)
+     - Phase 3 (uV)
+   * - ff_low_hot
+     - 152
+     - 175
+     - 216
+   * - ff_high_cold
+     - -147
+     - -145
+     - -126
+   * - ss_bcs_cold
+     - 34
+     - 36
+     - 55
+   * - ss_bcs_hot
+     - 88
+     - 108
+     - 146
+   * - ff_wcs_cold
+     - -120
+     - -118
+     - -101
+   * - ff_wcs_hot
+     - -59
+     - -30
+     - 14
 
 hall_drv
 ~~~~~~~~
@@ -622,11 +665,11 @@ spin
 
 The whole circuit from reset, with the plate's Hall term scaled by the mobility ratio
 (1.441 at -40 C and 0.611 at 125 C). This is a rerun with the spin bench as it stands now
-(frame 0 at 0 mT, frame 1 at +10 mT, 125 us), the 7 um phase delay in hall_drv and the
-extracted in-amp: ``signoff sim bench/crossings.toml spin --corner
-tt_hall_cold,tt_hall_hot`` in ``build/runs/spin_tc_hall``. The cold run stopped once on its
-time step and passed when repeated with 1 aF on every node. The runs took 398 and 354
-CPU-seconds.
+(frame 0 at 0 mT, frame 1 at +10 mT, each read 4.8 us into phase 1 of the next frame, 120 us
+in all), A5's input pair in its own well and the extracted in-amp: ``signoff sim
+bench/crossings.toml spin --corner tt_hall_cold,tt_hall_hot`` in ``build/runs/spin_tc_hall3``.
+The cold run stopped once on its time step at 0.31 us and passed when repeated with 1 aF on
+every node. The runs took 304 and 268 CPU-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -637,13 +680,13 @@ CPU-seconds.
      - Limit
      - Result
    * - sens_mv_per_mt (mV/mT)
-     - 11.982
-     - 5.059
+     - 12.010
+     - 5.084
      - 7.5 to 8.8
      - failed at both
    * - offset_uv (uV)
-     - 0.426
-     - 2.533
+     - 0.659
+     - 1.502
      - at most 60
      - met
    * - idd_ma (mA)
@@ -672,31 +715,30 @@ CPU-seconds.
      - 0
      - met
    * - out_glitch_mv (mV)
-     - 1.99
-     - 1.82
+     - 2.15
+     - 1.76
      - at most 6
      - met
    * - plate_ma (mA)
      - 0.708
      - 0.298
      - none
-     -
+     - -
    * - chain_gain
-     - 146.8
-     - 62.0
+     - 147.2
+     - 62.3
      - none
-     -
+     - -
 
 The sensitivity rows (function_tt and function_corners) fail as printed, because the plate's
 Hall voltage follows the mobility law with tc_hall on. The specification judges the chain
 with tc_hall off, and its gain-drift row excludes the plate's mobility drift, so nothing in
 the front end compensates it. The bench refers its gain to a fixed 81.6 uV/mT, so its chain
-gain carries the mobility ratio. Divided by that ratio, the electronic gain is 101.9 at
--40 C and 101.5 at 125 C (101.8 at tt), and the sensitivity is 8.32 and 8.28 mV/mT, inside
-the window. VA - REF stays within -0.64 to +0.64 V in the +10 mT frame, well inside its
-+-1.0 V range, so no stage clips. The offset divided by the electronic gain instead of the
-chain gain is 0.61 uV cold and 1.55 uV hot. The earlier run of these two corners, with two
-frames at 0 mT and the phase delay at 6 um, gave the same sensitivities to 0.001 mV/mT.
+gain carries the mobility ratio. Divided by that ratio, the electronic gain is 102.1 at
+-40 C and 102.0 at 125 C (102.1 at tt), and the sensitivity is 8.33 and 8.32 mV/mT, inside
+the window. VA - REF stays within -0.64 to +0.64 V in the +10 mT frame of the cold run, well
+inside its +-1.0 V range, so no stage clips. The offset divided by the electronic gain instead
+of the chain gain is 0.95 uV cold and 0.92 uV hot.
 
 Not run
 -------

@@ -96,6 +96,43 @@ Output steps while A5 holds
    capacitor returns to REF. spin prints the largest excursion of OUT from its held value
    over each hold window (out_glitch_mv), 1.83 mV at tt (build/runs/spin_tt_a, schematic).
 
+Held output lost a quarter of every REF step
+   While A5 held, OUT - OUTREF settled on a different level in each phase of the hold
+   window: at tt and 0 mT the value tracked at the end of phase 0 was 0.212 mV, and the
+   plateaus were -0.134, -0.100 and +0.167 mV in phases 1 to 3. REF itself settles about
+   1 mV apart from phase to phase, as the in-amp's load on it moves with the matrix. A5's
+   input pair sat in a well on VDD, so its 0.6 pF of gate-to-well capacitance held the
+   2 pF hold node against VDD, and a quarter of every REF step was lost from the held
+   value. The off hold switch was not the path: with REF ideal, A4's output swinging by
+   200 mV moved the hold node by less than 0.1 uV. The pair's well is now tied to its
+   tail, as in the in-amp's op-amps. In the block bench (bench/blocks/avg_hold_tt.sp,
+   ``signoff sim bench/crossings.toml avg_hold``, build/runs/avg_hold, schematic) the
+   plateaus now lie within -34 to -15 uV of the tracked value at tt, +26 to +45 uV at
+   ss_cold, +70 to +119 uV at ss_hot and -69 to +17 uV at ff_hot, where the hot corners
+   include the droop of the hold node's leakage over 30 us. In the whole circuit at tt the
+   three plateaus lie within 20 uV of each other (build/runs/spin_hold, extracted in-amp).
+   A5's margin at ff_hot is 76.1 degrees in the stability bench, against 75.7 before.
+
+   OUT - OUTREF still steps by up to 0.4 mV at every clock edge and settles within 4 us,
+   because REF steps there and OUT follows it through A5 while OUTREF is REF itself. The
+   benches read it 4.8 us into phase 1 of the next frame, 0.2 us before the falling edge,
+   where it has settled.
+
+Held output read across two plateaus
+   spin read frame 0 from 12 to 28 us into its hold window, across the plateaus of phases
+   2 and 3 (-0.100 and +0.167 mV), and frame 1 in phase 1, so its offset of 0.29 uV was an
+   average of two wrong levels, and its sensitivity mixed two plateaus. drift and trim read
+   at yet other places. Every bench now reads each frame at one instant, 4.8 us into phase 1
+   of the next frame (``bench/frontend_run.py``), and the runs end 95 us after the first
+   running edge instead of 96 to 100 us.
+
+   A first form averaged OUT from 4.0 to 4.9 us into that phase, and the cold crossing run
+   at tt_hall_cold gave no value: ngspice's ``meas avg`` failed as out of interval, because
+   the quiet hold had only one time point in the 0.9 us window, with the 500 ns largest
+   step. A trial deck showed the same measure reading 0 with no error over a window with no
+   time point in it. A single instant is interpolated between the points on either side,
+   which is exact enough on a settled plateau.
+
 Trim law bent by the bypass switches
    With equal 40 um switches every bit stepped by its units less one on-resistance of about
    55 Ohm, so bit 0 gave 0.46 % against 0.5 % and the law missed by 0.19 % at tt. The
@@ -288,6 +325,32 @@ CI time with the extracted in-amp
    by CPU time: 33 whole-circuit runs of 340 to 420 CPU-seconds each, and the planted
    fault's spin run of 6 minutes alone at the end. CI stays over its 30 minutes, and the
    trim search on the model, which leaves one transistor run a plate gain, is the next cut.
+
+   The next cuts went in together. drift at ss_cold and ss_hot ran the same three runs,
+   since the two corners differ only in the temperature that the bench steps itself, so
+   ss_cold now runs -40 and 25 C and ss_hot 25 and 125 C (ten drift runs instead of twelve).
+   The planted phase-2 fault no longer reruns spin. It fails an own row, sense_polarity,
+   from a bench of the matrix and plate alone (``bench/polarity.sp``, about 2 CPU-seconds a
+   corner), which prints the hall signal of each phase signed as the averager demodulates
+   it. Every whole-circuit run now ends 95 us after the first running edge.
+
+   Where a run spends its time was counted from the accepted time points of the typical
+   spin run (9375 in all). Each rising clock edge takes about 650 points within 0.3 us
+   (the sequencer's outputs, the level shifters and gates of hall_drv, then the matrix
+   opening and closing with A0 and the in-amp following), each falling edge about 200,
+   and the power-up in the first 3 us about 700. The reset wait from 5 to 25 us takes
+   about 150, so a shorter lead-in before the first frame would save under 2 %, and it
+   was left. Half of the 924 MOS devices of the run are hall_drv's, and every device is
+   evaluated at every point.
+
+   ``xtrtol=30`` in place of 12 cut the typical spin run by 22 % and the ff_hot run by 18 %
+   (side by side) and moved the held output by -19 uV in both frames, but of four corner
+   runs with it, ss_cold stopped on its time step at 2.5 us and ss_hot at 105.4 us, where
+   none stopped with 12. ``xtrtol=20`` cut 12 % at tt and 3 % at ss_cold. A setting that
+   trades run time for stops is no saving once the stopped runs are repeated, so the decks
+   keep ``xtrtol=12``. ``abstol=1e-10 vntol=1e-5`` and ``chgtol=1e-13`` each stopped the
+   typical run in its first microsecond. These were copies of the spin deck, with the
+   extracted in-amp, run by hand with ngspice at each corner.
 
 Extracted in-amp in the whole circuit
    With hall_inamp's extracted netlist (5.4 pF of wiring capacitance in 117000 um2) the

@@ -203,7 +203,102 @@ The averager that was built differs from the plan's, A6 became a current-mirror 
 compensated by the decoupling on REF, A5's hold capacitor returns to REF and the switch
 reference is REF through a filter. The changed plan was reviewed against the specification
 alone, by hand calculation and a charge model of the averager with ideal switches. Findings
-C1 to C10 follow, with the design's answer to each.
+AR1 to AR10 follow, with the design's answer to each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - AR1
+     - RREF_0 = not (ph1 or ph2) goes high for the skew between ph1 falling and ph2 rising,
+       while LREF_0 closes, so C_S0 is shorted on REFS. With 0.5 ns of skew and 2 kOhm
+       switches 6 % of the sample is lost, 90 uV at the input.
+     - could miss residual_offset
+     - Every enable reaches its switch through hall_drv's delay cell, whose rise is slow and
+       whose fall is fast, so a pulse shorter than the closing delay (tens of ns) never
+       closes a switch. The decode is unchanged.
+     - drv_skew block bench at the sign-off corners and the six crossings, outside CI
+       (``doc/crossings.rst``), with 5 ns of skew either way
+   * - AR2
+     - C_S0 and C_S1 are sampled against REFS, so A4's offset is not cancelled by its
+       auto-zero and Vos4/2 stays at A4, Vos4/200 at the input. With A5's offset and
+       pedestal the line reads 26 uV against its 15 uV allocation for 1 mV sigma per
+       amplifier.
+     - weakens a figure
+     - None. The ten mismatch seeds give 3.0 to 14.8 uV, schematic, against 60 uV (and the
+       30 uV stretch).
+     - residual_offset_mismatch
+   * - AR3
+     - The averager's noise estimate left out the kT/C of A5's hold capacitor and the noise
+       that C_F keeps when A4 leaves reset, where REF noise above the switch-reference
+       corner is sampled. About 10 nV/rtHz against the 5 allocated.
+     - weakens a figure
+     - The noise bench adds the hold capacitor's kT/C and integrates .noise between the
+       summing node and the switch reference in the reset state (1 kHz to 1 GHz), counted
+       1.5 times for C_F and the two precharged sampling capacitors. The total is 17.7 to
+       23.4 nV/rtHz against 30.
+     - noise_100khz (en_ktc_nv_rthz, en_reset_nv_rthz)
+   * - AR4
+     - A4's DC gain is not budgeted. Finite gain leaves 1.8/A0 of gain error, 0.42 % of
+       drift if A0 falls from 60 to 50 dB over temperature.
+     - weakens a figure
+     - None. The measured drift of the whole chain is under 0.4 % at every corner.
+     - gain_drift
+   * - AR5
+     - VALID could rise before OUT holds the first result, and a release of RST_N while
+       CLK is low could start phase 0 without its track half.
+     - weakens a figure
+     - None needed. The first running edge starts a whole phase 0 at a rising CLK edge, and
+       VALID rises at the start of the second frame's phase 1, when A5 starts holding the
+       first frame's result. spin reads each frame while A5 holds it in the next frame.
+     - spin (phase_sequence, valid_v); the valid window goes in the datasheet
+   * - AR6
+     - With A4 in transfer the stability deck has no DC point, so A4 sits at a rail.
+     - weakens a figure
+     - The transfer and hold replicas of A4's loop have 1 GOhm across its feedback, a pole
+       near 20 Hz, and the deck has 1 TOhm from every node.
+     - phase_margin (pm_a4xfer)
+   * - AR7
+     - A reset released near a clock edge can leave a one-hot ring with no phase or two,
+       which shorts the plate bias through the sense switches.
+     - weakens a figure
+     - None needed. The release is synchronised by two flops and the phases are decoded
+       from a two-bit counter, so every state is one-hot.
+     - the sequencer bench, not built yet
+   * - AR8
+     - The REFS figures were low: a sampling capacitor moves up to 2 pC, and 31 kOhm with
+       10 pF is 0.31 us. The 0.74 us holds only in phase 1.
+     - cosmetic
+     - Comments in hall_avg and the design notes corrected.
+     - none
+   * - AR9
+     - The reset description said every sampling switch is open, while the enables hold
+       every LREF and RREF switch closed in reset.
+     - cosmetic
+     - The description now says that reset clears every sampling capacitor on the switch
+       reference with its VA and summing-node switches open.
+     - none
+   * - AR10
+     - REF sits below 0.75 VREF under the in-amp's load, and the A6 and bias current lines
+       of the plan are tight.
+     - cosmetic
+     - None. The benches carry REF as loaded, and the supply current is 0.87 mA at tt.
+     - supply_current
+
+One further case could not be shown from the plan: A0's stability with the matrix open at
+power-up, through its 300 kOhm hold path. The stability bench covers that state (pm_a0open).
+
+Review of the corners landing
+-----------------------------
+
+The front end was run as CI runs it on a clean clone, with every transistor row met at every
+corner and seed and the in-amp extracted, and the waveforms of the spin runs were read.
+Findings C1 to C5 concern CI's cost and the reading of the held output.
 
 .. list-table::
    :header-rows: 1
@@ -215,80 +310,42 @@ C1 to C10 follow, with the design's answer to each.
      - Fix, or reason for none
      - Covered by
    * - C1
-     - RREF_0 = not (ph1 or ph2) goes high for the skew between ph1 falling and ph2 rising,
-       while LREF_0 closes, so C_S0 is shorted on REFS. With 0.5 ns of skew and 2 kOhm
-       switches 6 % of the sample is lost, 90 uV at the input.
-     - could miss residual_offset
-     - Every enable reaches its switch through hall_drv's delay cell, whose rise is slow and
-       whose fall is fast, so a pulse shorter than the closing delay (tens of ns) never
-       closes a switch. The decode is unchanged.
-     - drv_skew block bench at the sign-off corners and the six crossings, outside CI
-       (``doc/crossings.rst``), with 5 ns of skew either way
+     - CI cost 250 CPU-minutes and 40 minutes on 8 cores, so it would not end within 2 hours
+       on two cores. The model and two more faults are still to come.
+     - breaks the CI budget
+     - C2 and C3 below, and every whole-circuit run ends 95 us after the first running
+       edge. The trim search on the model, which leaves three of the six trim runs, comes
+       with the model. A shorter lead-in was measured at under 2 % of a run and left.
+     - CPU-minutes of ``.ci/run`` in the README; ``ci_time`` in ``signoff/pending`` while
+       over
    * - C2
-     - C_S0 and C_S1 are sampled against REFS, so A4's offset is not cancelled by its
-       auto-zero and Vos4/2 stays at A4, Vos4/200 at the input. With A5's offset and
-       pedestal the line reads 26 uV against its 15 uV allocation for 1 mV sigma per
-       amplifier.
-     - weakens a figure
-     - None. The ten mismatch seeds give 3.0 to 14.8 uV, schematic, against 60 uV (and the
-       30 uV stretch).
-     - residual_offset_mismatch
+     - drift at ss_cold and at ss_hot ran the same three runs, since the corners differ
+       only in temperature, which the bench steps itself.
+     - breaks the CI budget
+     - ss_cold runs -40 and 25 C and ss_hot 25 and 125 C, so the ss process and supply get
+       -40 to 125 C once.
+     - gain_drift at every corner; ``tests/test_drift.py``
    * - C3
-     - The averager's noise estimate left out the kT/C of A5's hold capacitor and the noise
-       that C_F keeps when A4 leaves reset, where REF noise above the switch-reference
-       corner is sampled. About 10 nV/rtHz against the 5 allocated.
-     - weakens a figure
-     - The noise bench adds the hold capacitor's kT/C and integrates .noise between the
-       summing node and the switch reference in the reset state (1 kHz to 1 GHz), counted
-       1.5 times for C_F and the two precharged sampling capacitors. The total is 17.7 to
-       23.4 nV/rtHz against 30.
-     - noise_100khz (en_ktc_nv_rthz, en_reset_nv_rthz)
+     - The planted phase-2 fault reran the whole-circuit spin run at tt, about 6 minutes
+       alone at the end of CI.
+     - breaks the CI budget
+     - An own row, sense_polarity, takes the hall signal of each phase from hall_spin, A0
+       and the plate alone, signed as the averager demodulates it. The fault fails it in
+       about 2 CPU-seconds a corner. function_tt is unchanged.
+     - the [[fault]] entry on sense_polarity
    * - C4
-     - A4's DC gain is not budgeted. Finite gain leaves 1.8/A0 of gain error, 0.42 % of
-       drift if A0 falls from 60 to 50 dB over temperature.
-     - weakens a figure
-     - None. The measured drift of the whole chain is under 0.4 % at every corner.
-     - gain_drift
+     - While A5 held, OUT - OUTREF settled on a different level in each phase, and spin
+       read its two frames at different places, so the sensitivity mixed two plateaus.
+     - skews a figure
+     - The cause was A5's input pair in a well on VDD, which lost a quarter of every REF
+       step from the hold node. Its well is now tied to its tail, and the plateaus agree
+       within 20 uV at tt. Every bench reads each frame 4.8 us into phase 1 of the next
+       frame. The valid window goes in the datasheet, which is not written yet.
+     - spin, drift and trim; ``bench/blocks/avg_hold_tt.sp`` outside CI
    * - C5
-     - VALID could rise before OUT holds the first result, and a release of RST_N while
-       CLK is low could start phase 0 without its track half.
-     - weakens a figure
-     - None needed. The first running edge starts a whole phase 0 at a rising CLK edge, and
-       VALID rises at the start of the second frame's phase 1, when A5 starts holding the
-       first frame's result. spin reads each frame while A5 holds it in the next frame.
-     - spin (phase_sequence, valid_v); the valid window goes in the datasheet
-   * - C6
-     - With A4 in transfer the stability deck has no DC point, so A4 sits at a rail.
-     - weakens a figure
-     - The transfer and hold replicas of A4's loop have 1 GOhm across its feedback, a pole
-       near 20 Hz, and the deck has 1 TOhm from every node.
-     - phase_margin (pm_a4xfer)
-   * - C7
-     - A reset released near a clock edge can leave a one-hot ring with no phase or two,
-       which shorts the plate bias through the sense switches.
-     - weakens a figure
-     - None needed. The release is synchronised by two flops and the phases are decoded
-       from a two-bit counter, so every state is one-hot.
-     - the sequencer bench, not built yet
-   * - C8
-     - The REFS figures were low: a sampling capacitor moves up to 2 pC, and 31 kOhm with
-       10 pF is 0.31 us. The 0.74 us holds only in phase 1.
-     - cosmetic
-     - Comments in hall_avg and the design notes corrected.
-     - none
-   * - C9
-     - The reset description said every sampling switch is open, while the enables hold
-       every LREF and RREF switch closed in reset.
-     - cosmetic
-     - The description now says that reset clears every sampling capacitor on the switch
-       reference with its VA and summing-node switches open.
-     - none
-   * - C10
-     - REF sits below 0.75 VREF under the in-amp's load, and the A6 and bias current lines
-       of the plan are tight.
-     - cosmetic
-     - None. The benches carry REF as loaded, and the supply current is 0.87 mA at tt.
-     - supply_current
-
-One further case could not be shown from the plan: A0's stability with the matrix open at
-power-up, through its 300 kOhm hold path. The stability bench covers that state (pm_a0open).
+     - A model bench with a whole-circuit transistor run costs about 25 CPU-minutes at the
+       four corners when the REF-divider fault reruns it.
+     - breaks the CI budget
+     - Not built yet. The model bench's transistor part must stay short, or the fault's
+       row must rerun little.
+     - ``model`` and ``fault_ref_divider`` in ``signoff/pending``

@@ -50,3 +50,18 @@ def test_script_without_signoff_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "gain_drift_pct" not in result.stdout
+
+
+def test_ss_corners_each_run_their_own_end():
+    assert [name for name, _ in drift.temperatures("ss_cold")] == ["cold", "room"]
+    assert [name for name, _ in drift.temperatures("ss_hot")] == ["room", "hot"]
+    for corner in ("tt", "ff_hot", "ff_cold_low", ""):
+        assert drift.temperatures(corner) == ((("cold", -40), ("room", 25), ("hot", 125)))
+
+
+def test_one_end_is_judged_alone():
+    value, ends = drift.drift_pct({"room": 100.0, "hot": 97.0}, ("hot",))
+    assert value == pytest.approx(3.0, rel=1e-9)
+    assert list(ends) == ["hot"]
+    with pytest.raises(RunError):
+        drift.drift_pct({"room": 100.0, "cold": 101.0}, ("hot",))

@@ -86,3 +86,15 @@ def test_garbled_hall_coefficient_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_TC_HALL", "yes")
     with pytest.raises(RunError):
         frontend_run.run_params()
+
+
+def test_frames_are_read_at_one_place_in_their_hold_window():
+    # a5 holds from phase 1 of the next frame, at 50 and 90 us after the first running edge,
+    # and the falling edge of that phase is 5 us later
+    assert frontend_run.read_time(0) == pytest.approx(54.8e-6, rel=1e-9)
+    assert frontend_run.read_time(1) - frontend_run.read_time(0) == pytest.approx(40e-6, rel=1e-9)
+
+
+def test_read_lines_end_the_run_after_the_last_read():
+    lines = frontend_run.read_lines(("low", "high")).splitlines()
+    assert lines == ["let low_at = t_run + 54.8e-6", "let high_at = t_run + 94.8e-6", "let stop = t_run + 95e-6"]

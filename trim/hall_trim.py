@@ -17,10 +17,6 @@ NOMINAL_CODE = 16
 CODES = range(32)
 MAX_RUNS = 5
 
-# read 2 to 8 us into the held window of frames 0 and 1, which starts 10 us into the next frame
-READ_FROM = 12e-6
-READ_TO = 18e-6
-
 NAMES = ("trim_out_neg", "trim_out_pos")
 
 
@@ -95,22 +91,16 @@ def stimulus():
 vb b 0 pwl(0 {-FIELD_MT:g} {{t_run+t_frame+0.5u}} {-FIELD_MT:g} {{t_run+t_frame+0.6u}} {FIELD_MT:g})
 
 .csparam t_run={{t_run}}
-.csparam t_frame={{t_frame}}
 {OPTIONS}
 
 .control
-let neg_from = t_run + t_frame + {READ_FROM:g}
-let neg_to = t_run + t_frame + {READ_TO:g}
-let pos_from = t_run + 2*t_frame + {READ_FROM:g}
-let pos_to = t_run + 2*t_frame + {READ_TO:g}
-let stop = pos_to + 2e-6
-
+{frontend_run.read_lines(("neg", "pos"))}
 save v(out) v(outref)
 tran 50n $&stop 0 500n uic
 
 let dout = v(out) - v(outref)
-meas tran out_neg avg dout from=$&neg_from to=$&neg_to
-meas tran out_pos avg dout from=$&pos_from to=$&pos_to
+meas tran out_neg find dout at=$&neg_at
+meas tran out_pos find dout at=$&pos_at
 echo "trim_out_neg = $&out_neg"
 echo "trim_out_pos = $&out_pos"
 .endc

@@ -157,6 +157,17 @@ sequencer gives one-hot phases with TRK in the second half of each phase, SH in 
 in phase 1 and XFER in phase 2, and `cells/hall_drv.spice` decodes the switch enables from
 them.
 
+## Held output
+
+A5 tracks A4 in phase 0 and holds from the start of phase 1 to the end of the frame, so
+OUT - OUTREF carries the result of frame k through phases 1 to 3 of frame k + 1. REF steps by
+about 1 mV at every clock edge as the in-amp's load on it moves with the matrix, and OUT,
+which follows REF through A5, settles within 4 us of each edge after excursions of up to
+0.4 mV. The settled levels of the three held phases agree within 20 uV at tt
+(`build/runs/spin_hold`, extracted in-amp). The held output should be sampled in the last
+microsecond before a clock edge while A5 holds. Every whole-circuit bench reads each frame
+4.8 us into phase 1 of the next frame.
+
 ## CPU time
 
 CPU time of one run, one ngspice thread, from the whole run above, with eight jobs at a time

@@ -17,7 +17,8 @@ INSTANCE = ("xfe vdd 0 vddd vref clk rst_n trim0 trim1 trim2 trim3 trim4 c1 c2 c
             "out outref valid hall_frontend_rtl")
 # xtrtol is the truncation-error factor once XSPICE devices are in the deck. 12 in place
 # of 7 saves a tenth of a run and moved the held output by 0.02 % at +10 mT at tt
-OPTIONS = ".options method=gear reltol=1e-4 xtrtol=12"
+SOLVER = "method=gear reltol=1e-4"
+OPTIONS = f".options {SOLVER} xtrtol=12"
 PLATE_UV_PER_MT = 81.6
 
 # every frame's result is read at one instant of its hold window, 4.8 us into phase 1 of
@@ -29,10 +30,12 @@ T_PHASE = 10e-6
 T_FRAME = 40e-6
 READ_IN_HOLD = 4.8e-6
 
-# now and then ngspice stops with "timestep too small" on a switching edge, and any
-# change to the matrix, however small, moves or removes the stop. a stopped run is
-# repeated with 1 aF, then 10 aF, on every node, a thousandth of any drawn net
-RETRY_OPTIONS = (".options cshunt=1e-18", ".options cshunt=1e-17")
+# now and then ngspice stops with "timestep too small" on a switching edge or early in
+# the supply ramp, and any change to the circuit, however small, moves or removes the
+# stop. a stopped run is repeated with 1 aF on every node, a thousandth of any drawn net,
+# then with the truncation factor of 7 that the decks had before. each replaces the deck's
+# options line, since a second options line left xtrtol unchanged in a trial
+RETRY_OPTIONS = (f"{OPTIONS} cshunt=1e-18", f".options {SOLVER} xtrtol=7")
 
 FATAL = re.compile(r"^\s*error\b|failed!|simulation\(s\) aborted|timestep too small",
                    re.IGNORECASE | re.MULTILINE)
@@ -157,14 +160,15 @@ def run_ngspice(deck, names):
 
 
 def with_options(text, line):
-    """The deck with one more options line ahead of its control section."""
+    """The deck with its OPTIONS line replaced by line."""
     if not line:
         return text
     lines = text.split("\n")
-    starts = [index for index, one in enumerate(lines) if one.strip().lower().startswith(".control")]
-    if not starts:
-        raise RunError("the deck has no .control section")
-    return "\n".join(lines[:starts[0]] + [line] + lines[starts[0]:])
+    found = [index for index, one in enumerate(lines) if one.strip() == OPTIONS]
+    if len(found) != 1:
+        raise RunError(f"the deck holds its options line {len(found)} times, expected once")
+    lines[found[0]] = line
+    return "\n".join(lines)
 
 
 def run_deck(folder, name, text, names, retries=RETRY_OPTIONS):

@@ -264,11 +264,20 @@ Transient stalls on analog edges
    at 55.04 us, with zero-valued capacitors added and nothing else changed, carried it
    through. The stop is thus a numerical trap of the Newton iteration
    at a switching edge, and no circuit cause was isolated. The whole-circuit benches
-   (``bench/frontend_run.py``) repeat a run that stops on its time step with 1 aF and then
-   10 aF on every node (``cshunt``), which is a thousandth of any drawn net, and print the
-   number of repeats. A run that stops three times fails. On mismatch seed 1, which runs
-   through without a repeat, 1 aF on every node moved the sensitivity by 0.00001 mV/mT and
-   the offset by 0.0003 uV.
+   (``bench/frontend_run.py``) repeat a run that stops on its time step with 1 aF on every
+   node (``cshunt``), which is a thousandth of any drawn net, and print the number of
+   repeats. On mismatch seed 1, which runs through without a repeat, 1 aF on every node
+   moved the sensitivity by 0.00001 mV/mT and the offset by 0.0003 uV.
+
+   Once A5's input pair had its own well, the cold drift run at tt stopped at 0.312 us of
+   the supply ramp in CI, and so did its repeats with 1 aF and 10 aF, since a shunt that
+   small leaves the steps of the ramp as they were. With the A5 pair's well on VDD the same
+   deck ran through, and so did it with ``xtrtol`` at 7, 10 or 14, ``cshunt=1e-15`` or
+   ``maxord=1``, while ``rshunt=1e12`` and ``gmin=1e-13`` stopped at the same instant
+   (build/runs/drift_cold_trap, copies of the CI deck). The second repeat now runs with
+   ``xtrtol=7``, the truncation factor that the decks had before, in place of 10 aF, which
+   moves the whole step sequence. It replaces the deck's options line, because a second
+   options line left ``xtrtol`` at 12. A run that stops three times fails.
 
 Matrix opening delay at ff and -40 C
    At the crossing of ff devices, 3.6 V and -40 C the driver opened the matrix 49.9 ns after

@@ -16,7 +16,7 @@ if "{cure}" not in deck:
 print("value_a = 1.5")
 """
 
-DECK = "title\nr1 a 0 1k\n.control\necho \"value_a = 1.5\"\n.endc\n.end\n"
+DECK = f"title\nr1 a 0 1k\n{frontend_run.OPTIONS}\n.control\necho \"value_a = 1.5\"\n.endc\n.end\n"
 
 
 @pytest.fixture
@@ -34,13 +34,17 @@ def stub(tmp_path, monkeypatch):
     return make
 
 
-def test_options_go_ahead_of_the_control_section():
-    text = frontend_run.with_options(DECK, ".options cshunt=1e-18")
+def test_retry_replaces_the_options_line():
+    text = frontend_run.with_options(DECK, ".options xtrtol=7")
     lines = text.split("\n")
-    assert lines.index(".options cshunt=1e-18") == lines.index(".control") - 1
+    assert ".options xtrtol=7" in lines
+    assert frontend_run.OPTIONS not in lines
+    assert len(lines) == len(DECK.split("\n"))
     assert frontend_run.with_options(DECK, "") == DECK
     with pytest.raises(RunError):
-        frontend_run.with_options("title\nr1 a 0 1k\n.end\n", ".options cshunt=1e-18")
+        frontend_run.with_options("title\nr1 a 0 1k\n.end\n", ".options xtrtol=7")
+    with pytest.raises(RunError):
+        frontend_run.with_options(DECK + frontend_run.OPTIONS + "\n", ".options xtrtol=7")
 
 
 def test_clean_run_is_not_repeated(stub):
@@ -52,12 +56,14 @@ def test_clean_run_is_not_repeated(stub):
     assert sorted(path.name for path in folder.glob("*.sp")) == ["case.sp"]
 
 
-def test_stopped_run_is_repeated_with_a_shunt(stub):
-    folder = stub("cshunt=1e-17")
+def test_stopped_run_is_repeated_with_a_shunt_then_the_old_truncation_factor(stub):
+    folder = stub("xtrtol=7")
     values, retries, cpu = frontend_run.run_deck(folder, "case", DECK, ["value_a"])
     assert values == {"value_a": 1.5}
     assert retries == 2
-    assert "cshunt=1e-17" in (folder / "case_retry2.sp").read_text()
+    assert "cshunt=1e-18" in (folder / "case_retry1.sp").read_text()
+    assert "xtrtol=7" in (folder / "case_retry2.sp").read_text()
+    assert "xtrtol=12" not in (folder / "case_retry2.sp").read_text()
     assert "cshunt" not in (folder / "case.sp").read_text()
 
 

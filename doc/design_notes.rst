@@ -303,9 +303,14 @@ Drift in one deck
    d_cosim's Icarus runs once a deck, so the second and third transients of a deck that
    steps the temperature left the sequencer stopped. drift became a command bench,
    ``bench/drift.py``, that runs one ngspice process a temperature.
-   The three processes now run side by side. One after another they made each drift job
-   14.6 minutes long, and the last of them ran on alone with four cores idle before the
-   planted fault's run.
+   The three processes then ran side by side, because one after another they made each
+   drift job 14.6 minutes long, and the last of them ran on alone with four cores idle
+   before the planted fault's run. Once the fault no longer reran spin, CI on a clean clone
+   of 1d33167 took 31.5 minutes: the four drift jobs put ten ngspice processes beside the
+   three trim searches on 8 cores, and the last trim search (three runs one after another
+   at plate_gain 1.05) ran alone for the last 8 minutes. drift now runs its temperatures
+   one after another again, so that no job starts more processes than the one core it
+   holds.
 
 Spin run time
    The typical spin run takes 314 CPU-seconds with 1 aF on every node: 20428 time points,

@@ -18,46 +18,43 @@ VREF --> refbuf A6 (REF = 0.75 VREF) --> REF = OUTREF     ibias (constant gm) --
 
 ## Results
 
-The front end's rows come from one run of `signoff run signoff/hall.toml` in the work tree
-of commit 47c466a, which first put the drawn in-amp into the whole circuit (SIGNOFF OPEN,
-with only the model, sequencer-bench and flow rows open). The noise figures come from
-`signoff sim signoff/hall.toml noise` at the four corners on commit 8737330, whose noise
-bench counts the noise kept at A4's reset 1.5 times (build/runs/noise_kept). CI on a clean
-clone of 8737330 printed every figure of the table again. Every whole-circuit row simulates hall_inamp extracted from its
-layout and every other block from its schematic, the transistor-level netlists of `cells/`
-with estimated wire loads. The whole-circuit benches run the sequencer as its RTL (see below).
+The front end's rows come from CI on a clean clone of commit 1d33167 (`.ci/run`, with an
+empty HOME), whose `signoff run signoff/hall.toml` ended SIGNOFF OPEN with only the model,
+sequencer-bench and flow rows open. Every whole-circuit row simulates hall_inamp extracted
+from its layout and every other block from its schematic, the transistor-level netlists of
+`cells/` with estimated wire loads. The whole-circuit benches run the sequencer as its RTL
+(see below).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| sensitivity at code 16 (spin), mV/mT | 7.5 to 8.8 | 8.309 | 8.305 | 8.306 | 8.280 |
-| residual offset (spin), uV | at most 60 | 0.29 | 0.97 | 0.42 | 1.83 |
-| residual offset, seeds 1 to 10 at tt (spin), uV | at most 60 | 1.01, 7.75, 14.90, 9.76, 8.96, 0.12, 4.01, 5.31, 2.37, 5.81 | | | |
+| sensitivity at code 16 (spin), mV/mT | 7.5 to 8.8 | 8.335 | 8.330 | 8.335 | 8.309 |
+| residual offset (spin), uV | at most 60 | 0.90 | 1.70 | 1.09 | 1.77 |
+| residual offset, seeds 1 to 10 at tt (spin), uV | at most 60 | 1.53, 7.08, 14.22, 9.01, 9.47, 0.75, 3.38, 5.86, 1.68, 6.44 | | | |
 | supply current without the plate (spin), mA | at most 1.2 (tt) | 0.872 | 0.661 | 0.958 | 1.296 |
-| supply rejection at 1 MHz (psrr), dB | at least 40 | 49.8 | 47.6 | 45.3 | 51.7 |
-| gain drift -40 to 125 C (drift), % | within 3 | 0.155 | 0.054 | 0.054 | 0.375 |
-| noise at 100 kHz (noise), nV/rtHz | at most 30 | 20.0 | 17.7 | 23.4 | 23.2 |
-| trimmed sensitivity at plate_gain 0.95, 1.0, 1.05 (trim), mV/mT | 8.0784 to 8.2416 | 8.156, 8.165, 8.177 (codes 22, 12, 3) | | | |
-| least phase margin (stability), deg | at least 60 | 71.9 | 72.9 | 73.7 | 70.2 |
+| supply rejection at 1 MHz (psrr), dB | at least 40 | 50.8 | 48.4 | 46.1 | 52.9 |
+| gain drift -40 to 125 C (drift), % | within 3 | DRIFT_TT | 0.058 (-40 C) | 0.006 (125 C) | 0.344 |
+| noise at 100 kHz (noise), nV/rtHz | at most 30 | 20.2 | 17.8 | 23.5 | 23.5 |
+| trimmed sensitivity at plate_gain 0.95, 1.0, 1.05 (trim), mV/mT | 8.0784 to 8.2416 | 8.158, 8.167, 8.178 (codes 22, 12, 3) | | | |
+| least phase margin (stability), deg | at least 60 | 71.9 | 72.9 | 73.6 | 70.2 |
 | start-up of the reference (startup), us | at most 20 | 0 | 0 | 0 | 0 |
 | least break-before-make gap (spin), ns | at least 20 | 70.2 | 74.0 | 135.3 | 74.5 |
-| matrix delay after the hold edge (spin), ns | at least 50 | 92.6 | 100.1 | 160.8 | 95.5 |
+| matrix delay after the hold edge (spin), ns | at least 50 | 92.6 | 100.0 | 160.8 | 95.5 |
 | bottom plate before top plate (spin), ns | at least 5 | 24.2 | 26.3 | 42.8 | 25.1 |
 | phases out of order over two frames (spin) | 0 | 0 | 0 | 0 | 0 |
-| OUT's excursion while A5 holds (spin), mV | at most 6 | 1.86 | 1.73 | 1.91 | 2.01 |
+| OUT's excursion while A5 holds (spin), mV | at most 6 | 1.78 | 1.65 | 1.85 | 1.94 |
+| hall signal of the weakest phase against the plate's (polarity) | at least 0.95 | 1.0025 | 1.0025 | 1.0025 | 1.0025 |
 | A0 current at power-up (powerup), mA | at most 1 | 0.56 | 0.72 | 0.42 | 0.49 |
 | nonlinearity, model agreement, sequencer bench and flow | | not built | | | |
-| planted fault, phase 2 sense wiring swapped | function_tt fails | caught: 4.13 mV/mT | | | |
+| planted fault, phase 2 sense wiring swapped | sense_polarity fails | caught: -1.0025 | | | |
 
 The supply current is held to its limit at tt alone, as the specification sets it. ss_cold
-and ss_hot share the process, supply and passives, so their drift runs, which step the
-temperature themselves, are the same three runs. At tt the held output is 0.030 mV at 0 mT
-and 83.12 mV at +10 mT, a chain gain of 101.8 with the plate current of 0.49 mA. Five of the
-33 whole-circuit runs stopped once on their time step and were repeated with 1 aF on every
-node (see the design notes): mismatch seeds 8, 9 and 10, the cold drift run at tt and the
-second trim run at plate_gain 1.05. The noise figures are estimates from .noise in the held
-reset phase, with the in-amp's noise, the kT/C of the sampling and hold capacitors and the
-noise that A4's feedback capacitor and two sampling capacitors keep at the end of its reset
-(12.9, 5.7 and 14.1 nV/rtHz at tt), as ngspice has no periodic noise analysis.
+and ss_hot share the process, supply and passives, so the drift bench runs -40 and 25 C at
+ss_cold and 25 and 125 C at ss_hot, and each prints its own end. At tt the held output is
+0.092 mV at 0 mT and 83.44 mV at +10 mT, a chain gain of 102.1 with the plate current of
+0.49 mA. RETRIES The noise figures are estimates from .noise in the held reset phase, with
+the in-amp's noise, the kT/C of the sampling and hold capacitors and the noise that A4's
+feedback capacitor and two sampling capacitors keep at the end of its reset, as ngspice has
+no periodic noise analysis.
 
 The instrumentation amplifier is drawn (`layout/hall_inamp.py`, plot in
 `doc/hall_inamp_layout.png`) and signed off in `signoff/hall_inamp.toml`. One run of

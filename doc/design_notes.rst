@@ -366,6 +366,9 @@ CI time with the extracted in-amp
    typical run in its first microsecond. These were copies of the spin deck, with the
    extracted in-amp, run by hand with ngspice at each corner.
 
+   CI on a clean clone of 3f4bd25, with drift's runs one after another, took 28.3 minutes
+   and 193 CPU-minutes, of which the 31 whole-circuit runs took 169.
+
 Extracted in-amp in the whole circuit
    With hall_inamp's extracted netlist (5.4 pF of wiring capacitance in 117000 um2) the
    typical spin run took 789 CPU-seconds against 419 for the schematic, both measured on a

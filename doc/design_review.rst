@@ -144,12 +144,11 @@ Findings L1 to L8 each came with a failing case. Those still open stand in
      - CI took 46 minutes with most whole-circuit runs stopping early, and would need about
        400 CPU-minutes with all of them finishing on the kit-cell sequencer.
      - breaks the CI budget
-     - The RTL sequencer halves a spin run, and spin reads its offset from the first frame
-       and ends at 125 us. drift runs its three temperatures side by side. A whole run of
-       the front end took 28.5 minutes on 8 cores with the schematic in-amp and 39.3 minutes
-       (235 CPU-minutes) once every whole-circuit row simulated the extracted in-amp. The
+     - The RTL sequencer halves a spin run, and spin reads its offset from the first frame.
+       With the cuts of C1 to C3 below, CI on a clean clone of 3f4bd25 took 28.3 minutes on
+       8 cores and 193 CPU-minutes with the extracted in-amp in every whole-circuit row. The
        trim search on the model is not built yet, and spin is still above 3 CPU-minutes.
-     - CPU time table in the README; CI time and spin's time open in ``signoff/pending``
+     - CPU time table in the README; spin's time open in ``signoff/pending``
    * - L3
      - Supply rejection at 1 MHz is 28.8 dB at ss_hot. REF carries the ripple, since A6
        no longer regulates at 1 MHz, and A3 does not pass it to VA.
@@ -313,11 +312,13 @@ Findings C1 to C5 concern CI's cost and the reading of the held output.
      - CI cost 250 CPU-minutes and 40 minutes on 8 cores, so it would not end within 2 hours
        on two cores. The model and two more faults are still to come.
      - breaks the CI budget
-     - C2 and C3 below, and every whole-circuit run ends 95 us after the first running
-       edge. The trim search on the model, which leaves three of the six trim runs, comes
-       with the model. A shorter lead-in was measured at under 2 % of a run and left.
-     - CPU-minutes of ``.ci/run`` in the README; ``ci_time`` in ``signoff/pending`` while
-       over
+     - C2 and C3 below, every whole-circuit run ends 95 us after the first running edge,
+       and drift runs its temperatures one after another so that no job holds more than
+       its core. CI on a clean clone of 3f4bd25 took 28.3 minutes and 193 CPU-minutes. The
+       trim search on the model, which leaves three of the six or seven trim runs, comes
+       with the model and must pay for the model bench. A shorter lead-in was measured at
+       under 2 % of a run and left.
+     - CPU-minutes of ``.ci/run`` in the README
    * - C2
      - drift at ss_cold and at ss_hot ran the same three runs, since the corners differ
        only in temperature, which the bench steps itself.

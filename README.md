@@ -18,7 +18,7 @@ VREF --> refbuf A6 (REF = 0.75 VREF) --> REF = OUTREF     ibias (constant gm) --
 
 ## Results
 
-The front end's rows come from CI on a clean clone of commit 1d33167 (`.ci/run`, with an
+The front end's rows come from CI on a clean clone of commit 3f4bd25 (`.ci/run`, with an
 empty HOME), whose `signoff run signoff/hall.toml` ended SIGNOFF OPEN with only the model,
 sequencer-bench and flow rows open. Every whole-circuit row simulates hall_inamp extracted
 from its layout and every other block from its schematic, the transistor-level netlists of
@@ -32,7 +32,7 @@ from its layout and every other block from its schematic, the transistor-level n
 | residual offset, seeds 1 to 10 at tt (spin), uV | at most 60 | 1.53, 7.08, 14.22, 9.01, 9.47, 0.75, 3.38, 5.86, 1.68, 6.44 | | | |
 | supply current without the plate (spin), mA | at most 1.2 (tt) | 0.872 | 0.661 | 0.958 | 1.296 |
 | supply rejection at 1 MHz (psrr), dB | at least 40 | 50.8 | 48.4 | 46.1 | 52.9 |
-| gain drift -40 to 125 C (drift), % | within 3 | DRIFT_TT | 0.058 (-40 C) | 0.006 (125 C) | 0.344 |
+| gain drift -40 to 125 C (drift), % | within 3 | 0.133 | 0.058 (-40 C) | 0.006 (125 C) | 0.344 |
 | noise at 100 kHz (noise), nV/rtHz | at most 30 | 20.2 | 17.8 | 23.5 | 23.5 |
 | trimmed sensitivity at plate_gain 0.95, 1.0, 1.05 (trim), mV/mT | 8.0784 to 8.2416 | 8.158, 8.167, 8.178 (codes 22, 12, 3) | | | |
 | least phase margin (stability), deg | at least 60 | 71.9 | 72.9 | 73.6 | 70.2 |
@@ -51,14 +51,17 @@ The supply current is held to its limit at tt alone, as the specification sets i
 and ss_hot share the process, supply and passives, so the drift bench runs -40 and 25 C at
 ss_cold and 25 and 125 C at ss_hot, and each prints its own end. At tt the held output is
 0.092 mV at 0 mT and 83.44 mV at +10 mT, a chain gain of 102.1 with the plate current of
-0.49 mA. RETRIES The noise figures are estimates from .noise in the held reset phase, with
-the in-amp's noise, the kT/C of the sampling and hold capacitors and the noise that A4's
-feedback capacitor and two sampling capacitors keep at the end of its reset, as ngspice has
-no periodic noise analysis.
+0.49 mA. One of the 31 whole-circuit runs was repeated: the cold drift run at tt stopped on
+its time step at 0.31 us of the supply ramp, again with 1 aF on every node, and ran through
+with the truncation factor of 7 (see the design notes). The noise figures are estimates from
+.noise in the held reset phase, with the in-amp's noise, the kT/C of the sampling and hold
+capacitors and the noise that A4's feedback capacitor and two sampling capacitors keep at the
+end of its reset (12.9, 5.7 and 14.4 nV/rtHz at tt), as ngspice has no periodic noise
+analysis.
 
 The instrumentation amplifier is drawn (`layout/hall_inamp.py`, plot in
-`doc/hall_inamp_layout.png`) and signed off in `signoff/hall_inamp.toml`. One run of
-`signoff run signoff/hall_inamp.toml` on the same tree ended SIGNOFF PASS: DRC clean, LVS
+`doc/hall_inamp_layout.png`) and signed off in `signoff/hall_inamp.toml`. In the same CI
+run `signoff run signoff/hall_inamp.toml` ended SIGNOFF PASS: DRC clean, LVS
 matched, 125000 um2 with 5.65 pF of extracted wiring, and the layout fault (bit 4 drawn with
 half its units) caught by LVS. Its trim rows are from the extracted netlist.
 
@@ -70,14 +73,16 @@ half its units) caught by LVS. Its trim rows are from the extracted netlist.
 
 The crossing runs outside CI are recorded in `doc/crossings.rst`.
 
-Reading the waveforms of the four corner spin runs of that set (`spin_waves.txt`): VA - REF
-steps between -506.6 and +506.4 mV at 0 mT at tt, the 5 mV plate offset times 100 with the
-sign pattern (-, +, +, -) of phases 0 to 3, and by 83 mV more each way in the +10 mT frame
-(-423, +590, +423, -590 mV). BH sits 45 (ff_hot) to 82 mV (ss_cold) above VREF, the drop
-across the top-plate switch, and BHS within 0.2 to 2.4 mV of VREF once settled. While the
-matrix switches BHS swings by up to -763 and +481 mV (ss_cold) and is back within 5 mV 0.31
-to 0.56 us after the phase edge. The held output stays within 2 mV of its value over every
-hold window (the output_glitch row).
+Reading the waveforms of the four corner spin runs of that CI run (`spin_waves.txt`): VA -
+REF steps between -506.6 and +506.4 mV at 0 mT at tt, the 5 mV plate offset times 100 with
+the sign pattern (-, +, +, -) of phases 0 to 3, and by 83 mV more each way in the +10 mT
+frame (-423, +590, +423, -590 mV), within 1.5 mV of that at every corner. BH sits 45
+(ff_hot) to 82 mV (ss_cold) above VREF, the drop across the top-plate switch, and BHS within
+0.2 to 2.4 mV of VREF once settled. While the matrix switches BHS swings by up to -763 and
++480 mV (ss_cold) and is back within 5 mV 0.33 to 0.58 us after the phase edge. The held
+output of the 0 mT frame settles on levels within 20 uV of each other in phases 1 to 3 at tt
+and ss_cold, and drifts by 55 uV (ss_hot) and 92 uV (ff_hot) over those 20 us at 125 C, the
+droop of the hold node's leakage, which is 0.9 uV at the input.
 
 ## Use
 
@@ -167,26 +172,22 @@ microsecond before a clock edge while A5 holds. Every whole-circuit bench reads 
 
 ## CPU time
 
-CPU time of one run, one ngspice thread, from the whole run above, with eight jobs at a time
-on 8 cores and the drift bench's three runs side by side, so the machine was loaded to about
-sixteen runs at once for part of it. Every whole-circuit run simulates the extracted in-amp.
+CPU time of one run, one ngspice thread, from the CI run above, with eight jobs at a time on
+8 cores. Every whole-circuit run simulates the extracted in-amp. The block benches were timed
+alone with `signoff sim signoff/hall.toml BENCH --corner tt`.
 
 | bench | CPU time |
 |---|---|
-| spin | 379 s at tt (125 us of the whole circuit), 363 to 422 s over the corners and seeds |
-| drift | 1150 s at tt (three runs of 121 us, 365 to 412 s each, side by side) |
-| trim | 340 to 380 s a run, two runs a plate gain |
-| psrr | about 2 to 2.5 minutes |
-| noise | about 1 minute a corner |
-| stability | about 20 s |
-| startup | a few seconds |
-| powerup | about 2 minutes |
+| spin | 308 s at tt (120 us of the whole circuit), 288 to 328 s over the corners and seeds |
+| drift | 288 to 373 s a run, three runs at tt and ff_hot and two at ss_cold and ss_hot, one after another; 421 s for the repeated cold run at tt |
+| trim | 317 to 342 s a run, two or three runs a plate gain |
+| psrr | 85 s a corner |
+| noise | 56 s a corner |
+| powerup | 71 s a corner |
+| stability | 25 s a corner |
+| startup, polarity | about 2 s a corner |
 
-The whole run took 39.3 minutes on 8 cores (235 CPU-minutes), of which the planted fault's
-spin run was the last 6.1 minutes, alone. The whole-circuit runs alone took 206 CPU-minutes.
-CI (`.ci/run` on a clean clone of commit 8737330, with an empty HOME) took 38.5 minutes
-and 241 CPU-minutes, with the same figures and the same five repeats. With the schematic
-in-amp the whole run had taken 28.5 minutes and 173 CPU-minutes, and CI 31 minutes. A
-typical spin run took 364 CPU-seconds with the extracted in-amp against 290 with the
-schematic one, side by side with two other runs. CI is over the 30 minutes that it aims at, and spin over the plan's 3
-CPU-minutes. `signoff/pending` lists both.
+CI (`.ci/run` on a clean clone of commit 3f4bd25, with an empty HOME) took 28.3 minutes and
+193 CPU-minutes, of which the 31 whole-circuit runs took 169. Its last 5 minutes were the
+third trim run at plate_gain 1.05, whose search needed a neighbour of the predicted code.
+Spin is over the plan's 3 CPU-minutes, and `signoff/pending` lists it.

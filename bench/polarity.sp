@@ -1,4 +1,4 @@
-polarity: hall signal at the sense pair in each phase, matrix and plate alone
+polarity: hall signal at the sense pair in each phase, matrix, bias amplifier and plate alone
 .include ../cells/hall_biasbuf.spice
 .include ../cells/hall_spin.spice
 

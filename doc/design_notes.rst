@@ -344,7 +344,7 @@ CI time with the extracted in-amp
    since the two corners differ only in the temperature that the bench steps itself, so
    ss_cold now runs -40 and 25 C and ss_hot 25 and 125 C (ten drift runs instead of twelve).
    The planted phase-2 fault no longer reruns spin. It fails an own row, sense_polarity,
-   from a bench of the matrix and plate alone (``bench/polarity.sp``, about 2 CPU-seconds a
+   from a bench of the matrix, A0 and plate alone (``bench/polarity.sp``, about 2 CPU-seconds a
    corner), which prints the hall signal of each phase signed as the averager demodulates
    it. Every whole-circuit run now ends 95 us after the first running edge.
 

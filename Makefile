@@ -4,9 +4,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all plate seq layout test spin clean
+.PHONY: all plate seq model layout test spin clean
 
-all: plate seq layout
+all: plate seq model layout
 
 plate: build/plate/hall_plate.osdi
 
@@ -19,6 +19,12 @@ build/plate/hall_plate.osdi: bench/plate/hall_plate.va
 build/seq/sg13g2_typ.lib: $(KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 	mkdir -p $(@D)
 	cp $< $@
+
+model: build/model/hall_model_tb.vvp
+
+build/model/hall_model_tb.vvp: model/hall_model.sv model/hall_model_tb.sv rtl/hall_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 layout: build/layout/hall_inamp.gds
 

@@ -23,15 +23,6 @@ def exhaustive(sens):
     return min(range(32), key=lambda code: abs(sens(code) - TARGET_MV_PER_MT))
 
 
-def counted(sens):
-    calls = []
-
-    def measure(code):
-        calls.append(code)
-        return sens(code)
-    return measure, calls
-
-
 # sensitivity from the two held outputs
 
 @pytest.mark.parametrize("out_neg, out_pos, expected", [
@@ -53,20 +44,7 @@ def test_swapped_or_flat_pair_is_refused(out_neg, out_pos):
         hall_trim.sensitivity(out_neg, out_pos)
 
 
-# code prediction and choice
-
-@pytest.mark.parametrize("sens, code, expected", [
-    (8.16, 16, 16),
-    (8.16 / 1.05, 16, 26),
-    (8.16 / 0.95, 16, 6),
-    (8.16 * 1.005, 16, 15),
-    (8.16, 26, 26),
-    (4.0, 16, 31),
-    (20.0, 16, 0),
-])
-def test_predicted_code(sens, code, expected):
-    assert hall_trim.predict_code(sens, code) == expected
-
+# choice of the code
 
 @pytest.mark.parametrize("pairs, expected", [
     ([(15, 8.10), (16, 8.19)], 16),
@@ -88,56 +66,39 @@ def test_exact_tie_is_resolved_the_same_either_way(pairs):
     assert hall_trim.nearest_code(dict(pairs)) == 15
 
 
-# search against ladders with a known best code
-
-@pytest.mark.parametrize("step", [0.0045, 0.005, 0.0055])
-def test_search_finds_the_exhaustive_choice(step):
-    for scale in [0.90 + 0.0025 * k for k in range(81)]:
-        sens = ladder(scale, step)
-        measure, calls = counted(sens)
-        code, measured = hall_trim.search(measure)
-        assert measured[code] == sens(code)
-        assert len(calls) == len(set(calls))
-        assert len(calls) <= (2 if step == 0.005 else 4)
-
-        # a lone run at code 16 judges its neighbours by the nominal step, not the real one
-        if calls == [16]:
-            assert abs(sens(16) - TARGET_MV_PER_MT) <= sens(16) * 0.005 / 2
-        else:
-            assert code == exhaustive(sens), (scale, step, calls)
-
-
-def test_search_stops_at_code_16_when_it_is_nearest():
-    measure, calls = counted(ladder(1.0))
-    assert hall_trim.search(measure)[0] == 16
-    assert calls == [16]
-
-
-def test_search_takes_the_range_end_when_the_target_is_beyond_it():
-    measure, calls = counted(ladder(0.75))
-    assert hall_trim.search(measure)[0] == 31
-    assert calls == [16, 31]
-
-
-def test_search_gives_up_after_its_run_count():
-    measure, calls = counted(ladder(0.95, step=0.001))
+def test_no_codes_to_choose_from_fails():
     with pytest.raises(TrimError):
-        hall_trim.search(measure)
-    assert len(calls) == hall_trim.MAX_RUNS
+        hall_trim.nearest_code({})
 
 
-def test_search_refuses_a_falling_ladder():
-    measure, _ = counted(ladder(0.98, step=-0.005))
+# the model's sensitivities
+
+def model_points(sens, offset=1.2e-3):
+    return {code: {field: offset + sens(code) * field * 1e-3 for field in range(-15, 16)} for code in range(32)}
+
+
+@pytest.mark.parametrize("scale", [0.95, 1.0, 1.05])
+def test_model_sensitivities_from_known_outputs(scale):
+    sens = ladder(scale)
+    model = hall_trim.model_sensitivities(model_points(sens))
+    assert sorted(model) == list(range(32))
+    for code, value in model.items():
+        assert value == pytest.approx(sens(code), rel=1e-9)
+    assert hall_trim.nearest_code(model) == exhaustive(sens)
+
+
+def test_model_sensitivities_refuse_a_swapped_output():
+    points = model_points(ladder(1.0))
+    points[7] = {field: -value for field, value in points[7].items()}
     with pytest.raises(TrimError):
-        hall_trim.search(measure)
+        hall_trim.model_sensitivities(points)
 
 
-def test_search_refuses_a_swapped_measurement():
-    def measure(code):
-        out = ladder(1.0)(code) * 1e-2
-        return hall_trim.sensitivity(out, -out)
+def test_model_sensitivities_need_both_fields():
+    points = model_points(ladder(1.0))
+    del points[3][-10]
     with pytest.raises(TrimError):
-        hall_trim.search(measure)
+        hall_trim.model_sensitivities(points)
 
 
 # ngspice output
@@ -231,7 +192,7 @@ def run_script(tmp_path, plate_gain=1.0, mode="ladder", drop=None):
 
     env = dict(os.environ, PATH=f"{bin_folder}{os.pathsep}{os.environ['PATH']}", TRIM_STUB=mode,
                SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
-               SIGNOFF_DIR=str(folder), SIGNOFF_PLATE_GAIN=str(plate_gain))
+               SIGNOFF_DIR=str(folder), SIGNOFF_PLATE_GAIN=str(plate_gain), SIGNOFF_TEMP="25")
     if drop:
         del env[drop]
     result = subprocess.run([sys.executable, str(ROOT / "trim" / "hall_trim.py")], cwd=ROOT, env=env,
@@ -247,8 +208,8 @@ def test_script_prints_measured_sensitivity_at_chosen_code(tmp_path, plate_gain)
     code = int(figures["code"])
     assert code == exhaustive(lambda c: stub_sens(plate_gain, c))
     assert float(figures["sens_mv_per_mt"]) == pytest.approx(stub_sens(plate_gain, code), rel=1e-5)
-    assert figures["run1_code"] == "16"
-    assert len(list(folder.glob("trim_code*.sp"))) <= 3
+    assert float(figures["model_sens_mv_per_mt"]) == pytest.approx(stub_sens(plate_gain, code), rel=1e-4)
+    assert [path.name for path in folder.glob("trim_code*.sp")] == [f"trim_code{code}.sp"]
 
     spiceinit = (folder / ".spiceinit").read_text()
     assert "set num_threads=1" in spiceinit

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import os
 import sys
 from pathlib import Path
@@ -7,15 +6,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import frontend_run  # noqa: E402
+import model_blocks  # noqa: E402
 from frontend_run import FIXTURE, INSTANCE, OPTIONS, PLATE_OSDI, TOP, osdi_files, write_spiceinit  # noqa: E402, F401
 from frontend_run import RunError as TrimError  # noqa: E402
 
 TARGET_MV_PER_MT = 8.16
 FIELD_MT = 10.0
-STEP = 0.005
 NOMINAL_CODE = 16
-CODES = range(32)
-MAX_RUNS = 5
 
 NAMES = ("trim_out_neg", "trim_out_pos")
 
@@ -28,61 +25,20 @@ def sensitivity(out_neg, out_pos, field_mt=FIELD_MT):
     return sens
 
 
-def relative_gain(code):
-    return 1 + STEP * (code - NOMINAL_CODE)
-
-
-def predict_code(sens, code=NOMINAL_CODE):
-    wanted = NOMINAL_CODE + (TARGET_MV_PER_MT * relative_gain(code) / sens - 1) / STEP
-    return min(max(math.floor(wanted + 0.5), CODES[0]), CODES[-1])
+def model_sensitivities(points, field_mt=FIELD_MT):
+    """Sensitivity of the model at each code from its held outputs at -field_mt and +field_mt."""
+    try:
+        return {code: sensitivity(values[-field_mt], values[field_mt], field_mt) for code, values in points.items()}
+    except KeyError as missing:
+        raise TrimError(f"the model gave no output at {missing.args[0]} mT") from None
 
 
 def nearest_code(measured):
     # a tie goes to the smaller move from the nominal code, so the order of entry never matters
+    if not measured:
+        raise TrimError("no codes to choose from")
     return min(measured, key=lambda code: (abs(measured[code] - TARGET_MV_PER_MT),
                                            abs(code - NOMINAL_CODE), code))
-
-
-def step_size(measured):
-    codes = sorted(measured)
-    if len(codes) == 1:
-        code = codes[0]
-        return measured[code] / relative_gain(code) * STEP
-
-    for low, high in zip(codes, codes[1:]):
-        if measured[high] <= measured[low]:
-            raise TrimError(f"sensitivity falls from code {low} to code {high}")
-    return (measured[codes[-1]] - measured[codes[0]]) / (codes[-1] - codes[0])
-
-
-def next_code(measured):
-    best = nearest_code(measured)
-    error = measured[best] - TARGET_MV_PER_MT
-    if abs(error) <= step_size(measured) / 2:
-        return None
-
-    neighbour = best + (1 if error < 0 else -1)
-    if neighbour not in CODES or neighbour in measured:
-        return None
-    return neighbour
-
-
-def search(measure, max_runs=MAX_RUNS):
-    """Call measure(code) -> mV/mT as few times as possible, return the chosen code and every value."""
-    measured = {}
-
-    def take(code):
-        if len(measured) == max_runs:
-            raise TrimError(f"no decision within {max_runs} runs, measured {measured}")
-        measured[code] = measure(code)
-
-    take(NOMINAL_CODE)
-    code = predict_code(measured[NOMINAL_CODE])
-    while code is not None:
-        if code not in measured:
-            take(code)
-        code = next_code(measured)
-    return nearest_code(measured), measured
 
 
 def stimulus():
@@ -128,35 +84,38 @@ def main():
     try:
         header, netlist, folder = frontend_run.signoff_paths()
         circuit = frontend_run.circuit(folder, header, netlist)
+        temp_c, tc_hall = model_blocks.corner_settings()
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     plate_gain = float(os.environ.get("SIGNOFF_PLATE_GAIN", "1.0"))
-    runs = []
-
-    def measure(code):
-        values, retries, cpu = frontend_run.run_deck(folder, f"trim_code{code}", deck_text(code, plate_gain, circuit),
-                                                     NAMES)
-
-        runs.append(code)
-        index = len(runs)
-        print(f"run{index}_code = {code}")
-        print(f"run{index}_out_neg_mv = {values['trim_out_neg'] * 1e3:.5f}")
-        print(f"run{index}_out_pos_mv = {values['trim_out_pos'] * 1e3:.5f}")
-        print(f"run{index}_retries = {retries}")
-        print(f"run{index}_cpu_s = {cpu:.1f}", flush=True)
-        sens = sensitivity(values["trim_out_neg"], values["trim_out_pos"])
-        print(f"run{index}_sens_mv_per_mt = {sens:.5f}", flush=True)
-        return sens
 
     try:
         write_spiceinit(folder, osdi_files())
-        code, measured = search(measure)
+
+        # the search on the model
+        params, curve, cpu = model_blocks.run_blocks(folder, header, netlist)
+        print(f"blocks_cpu_s = {cpu:.1f}", flush=True)
+        params_file = model_blocks.write_params(folder / "hall_model.params", params, curve, temp_c,
+                                                plate_gain, tc_hall)
+        model = model_sensitivities(model_blocks.run_sweep(params_file, folder))
+        code = nearest_code(model)
+        print(f"model_sens_mv_per_mt = {model[code]:.5f}")
+        print(f"model_code16_sens_mv_per_mt = {model[NOMINAL_CODE]:.5f}", flush=True)
+
+        # the chosen code on transistors
+        text = deck_text(code, plate_gain, circuit)
+        values, retries, cpu = frontend_run.run_deck(folder, f"trim_code{code}", text, NAMES)
+        print(f"out_neg_mv = {values['trim_out_neg'] * 1e3:.5f}")
+        print(f"out_pos_mv = {values['trim_out_pos'] * 1e3:.5f}")
+        print(f"retries = {retries}")
+        print(f"cpu_s = {cpu:.1f}", flush=True)
+        sens = sensitivity(values["trim_out_neg"], values["trim_out_pos"])
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print(f"sens_mv_per_mt = {measured[code]:.5f}")
+    print(f"sens_mv_per_mt = {sens:.5f}")
     print(f"code = {code}")
     return 0
 

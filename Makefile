@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all plate seq layout test spin clean
+.PHONY: all plate seq layout test spin flow clean
 
 all: plate seq layout
 
@@ -41,6 +41,10 @@ test: all
 
 spin: all
 	signoff sim signoff/hall.toml spin --corner tt --samples 0
+
+# the sequencer through the stock OpenROAD flow, into build/flow/
+flow:
+	SIGNOFF_DIR= $(PYTHON) flow/flow.py
 
 clean:
 	rm -rf build

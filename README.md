@@ -44,7 +44,7 @@ from its layout and every other block from its schematic, the transistor-level n
 | OUT's excursion while A5 holds (spin), mV | at most 6 | 1.78 | 1.65 | 1.85 | 1.94 |
 | hall signal of the weakest phase against the plate's (polarity) | at least 0.95 | 1.0025 | 1.0025 | 1.0025 | 1.0025 |
 | A0 current at power-up (powerup), mA | at most 1 | 0.56 | 0.72 | 0.42 | 0.49 |
-| nonlinearity, model agreement, sequencer bench and flow | | not built | | | |
+| nonlinearity, model agreement and sequencer bench | | not built | | | |
 | planted fault, phase 2 sense wiring swapped | sense_polarity fails | caught: -1.0025 | | | |
 
 The supply current is held to its limit at tt alone, as the specification sets it. ss_cold
@@ -91,6 +91,10 @@ at the typical corner and prints the averaged output and the rows it judges:
 
     make spin
 
+The sequencer through the stock OpenROAD flow, into `build/flow/` (see Flow below):
+
+    make flow
+
 The crossing runs outside CI (`doc/crossings.rst`):
 
     make crossings
@@ -101,7 +105,8 @@ in `signoff/`):
     make test
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice,
-OpenVAF, Yosys with read_slang, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`.
+OpenVAF, Yosys with read_slang, Icarus Verilog, OpenROAD, KLayout, the OpenROAD flow scripts
+under `$FLOW_HOME` (default `/opt/orfs/flow`) and the IHP SG13G2 kit under `$PDK_ROOT`.
 signoff's last line is its verdict, and only SIGNOFF PASS is signed off. Rows not met yet
 stand in `signoff/pending`, which CI prints, and a run with all its failures listed there ends
 SIGNOFF OPEN.
@@ -125,6 +130,7 @@ SIGNOFF OPEN.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, the top `hall_frontend`, `hall_frontend_core`, which is the top less its sequencer, and `hall_frontend_analog`, the core less its driver |
 | `rtl/hall_seq.sv` | four-phase sequencer |
+| `flow/` | the sequencer's stock OpenROAD flow: script, ORFS configuration, SDC and the post-route timing session |
 | `bench/` | ngspice testbenches of the configuration, the drift command, the plate model and block testbenches |
 | `bench/seq/` | the sequencer's d_cosim wrapper for the whole-circuit transients |
 | `trim/hall_trim.py` | gain-trim procedure |
@@ -148,6 +154,38 @@ inner net, is simulated where the supply sequence or the held state matters: the
 bench, where VDDD is absent for the first 40 us, and the psrr bench in reset. The noise bench
 holds the switch enables of the reset phase as levels instead, because the operating point of
 the whole front end with its sequencer does not converge (see the design notes).
+
+## Flow
+
+`flow/flow.py` takes `rtl/hall_seq.sv` through the stock OpenROAD flow (`$FLOW_HOME`, platform
+ihp-sg13g2, Yosys's slang frontend) to a routed layout, then times the final layout with
+OpenSTA in one openroad session a corner: the slow (1.08 V, 125 C) and the fast Liberty
+(1.32 V, -40 C) each alone, with the 5 % derate of `flow/hall_seq.sdc`, setup and hold. It
+prints the worse of the two slacks at each corner and the detailed router's violations of the
+final route, and is the bench flow of `signoff/hall.toml` (rows sequencer_slack_slow,
+sequencer_slack_fast and sequencer_routing). It works in signoff's run folder, or in
+`build/flow/` under `make flow`, and fails on a failed step or a missing or unread report.
+
+- `flow/config.mk`: a core of 100 um, 20 um inside a 140 um die, for the power ring; CORNERS
+  slow and fast, so that the flow repairs both, with a hold margin of 0.1 ns; clock-tree
+  clusters of at most 8 sinks, the Liberty's fanout limit, and buffers every 100 um; routing
+  tracks at 0.48 um in x and 0.42 um in y (`flow/make_tracks.tcl`) with a layer adjustment of
+  0.3 (`flow/fastroute.tcl`); fillers without decap cells.
+- `flow/hall_seq.sdc`: the 100 kHz clock, with 0.2 ns of setup and 0.05 ns of hold
+  uncertainty; outputs due 2 us before the next edge of either sense, so settled within 3 us
+  of each edge, and held until the edge, with 5 fF loads; inputs driven by sg13g2_buf_4. RST_N
+  is asynchronous, and two registers synchronise its release: it must reach every reset pin
+  within 1 us, and has no removal check.
+- Parasitics: the flow's OpenRCX extraction of the final route with the platform's nominal
+  rules, scaled by 1.12 in capacitance and 1.17 in resistance at the slow corner and by 0.88
+  and 0.83 at the fast one, the spread of the kit's max and min rule sets against its nominal
+  set.
+
+`signoff sim signoff/hall.toml flow --corner tt --samples 0` on this configuration gave 0.3813 ns
+at the slow corner and 0.1297 ns at the fast one, both the hold slack of the register `wrapped`
+onto itself (setup slack is 999 ns on the reset bound and 2999 ns on clocked paths), and no
+route violation. Synthesis gives 47 cells, 14 of them flip-flops; the placed block takes
+1121 um2, 12 % of the core. The flow's `make lvs` is not used.
 
 ## Averager
 
@@ -186,6 +224,7 @@ alone with `signoff sim signoff/hall.toml BENCH --corner tt`.
 | powerup | 71 s a corner |
 | stability | 25 s a corner |
 | startup, polarity | about 2 s a corner |
+| flow | 65 s for the whole flow and both timing sessions, 56 s elapsed with NUM_CORES=2 (`signoff sim`, timed alone) |
 
 CI (`.ci/run` on a clean clone of commit 3f4bd25, with an empty HOME) took 28.3 minutes and
 193 CPU-minutes, of which the 31 whole-circuit runs took 169. Its last 5 minutes were the

@@ -124,13 +124,6 @@ while code < 32
   destroy all
   let code = code + 1
 end
-let index = 0
-while index < 32
-  let value = gain[index]
-  echo "gain$&index = $&value"
-  let index = index + 1
-end
-
 alter vt0 dc = 0
 alter vt1 dc = 0
 alter vt2 dc = 0
@@ -141,8 +134,8 @@ let curve = v(va) - v(ref)
 set wr_singlescale
 set wr_vecnames
 wrdata inamp_curve.txt curve
-let ref_v = v(ref)[length(v(ref)) / 2]
-echo "ref = $&ref_v"
+let ref_middle = v(ref)[length(v(ref)) / 2]
+set curve_plot = $curplot
 
 tran 10n 11u
 let final = v(va)[length(v(va)) - 1]
@@ -152,7 +145,21 @@ let level1 = 0.01 * abs(final - start)
 let level2 = 0.001 * abs(final - start)
 meas tran t1 when error=$&level1 fall=last from=1.1u to=10.9u
 meas tran t2 when error=$&level2 fall=last from=1.1u to=10.9u
-let tau_va = (t2 - t1) / ln(10)
+let tau_step = (t2 - t1) / ln(10)
+set step_plot = $curplot
+
+* printed last, since ngspice's notes on stderr can split a line that waits in the
+* stdout buffer. a vector of another plot prints empty, so each is copied to const
+setplot const
+let ref_v = {{$curve_plot}}.ref_middle
+let tau_va = {{$step_plot}}.tau_step
+let index = 0
+while index < 32
+  let value = gain[index]
+  echo "gain$&index = $&value"
+  let index = index + 1
+end
+echo "ref = $&ref_v"
 echo "tau_va = $&tau_va"
 .endc
 .end

@@ -395,3 +395,30 @@ Extracted in-amp in the whole circuit
    by side, with 8.3101 against 8.3102 mV/mT and 0.375 against 0.370 uV
    (build/runs/spin_ab_ext and spin_ab_sch). Every whole-circuit row now simulates the
    extracted in-amp.
+
+Model and trim
+--------------
+
+Integrator transfer before the last sample
+   The first model gave 79.1 mV at +10 mT and -2.05 mV at 0 mT where 81.2 and 0 were
+   expected. The sequencer raises XFER on the same clock edge that ends phase 1's track
+   window, and the model's transfer ran before its phase-1 sample was stored, so it added
+   the sample of the frame before. The transfer now waits 20 ns after XFER rises, as the
+   switch driver orders it in the circuit. The closed-form test of the model
+   (``tests/test_model.py``) gives 8.16 mV/mT at code 16 within 0.01 %.
+
+A gain line split in the block run's log
+   The in-amp block run of the model bench at ff_hot printed ``ga`` and, after three notes
+   from ngspice on stderr, ``in27 = 107.262``, so gain27 was missing and the bench stopped.
+   stdout is buffered and stderr is not, and both go to one log. The run now prints every
+   figure after its last analysis. Printing from another plot gave empty values, because
+   ngspice finds a vector only in the current plot, so each figure is first copied into
+   the const plot.
+
+REF divider tapped at half of VREF
+   The planned circuit fault, the REF divider tapped at half of VREF, does not fail the
+   nonlinearity. A3's output stays on its line down to about 0.2 V (0.5 mV off at 0.18 V,
+   ss_cold, code 31, schematic, a DC sweep of the in-amp with REF from its buffer), while
+   VA reaches only 0.32 V at -15 mT with REF at 1.0 V. The planted fault is the divider
+   tapped one unit above VSS instead of one unit below VREF, which puts REF near a quarter
+   of VREF.

@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all plate seq model layout test spin clean
+.PHONY: all plate seq model layout test spin seq-bench clean
 
 all: plate seq model layout
 
@@ -47,6 +47,9 @@ test: all
 
 spin: all
 	signoff sim signoff/hall.toml spin --corner tt --samples 0
+
+seq-bench: plate seq
+	signoff sim signoff/hall.toml seq --corner tt --samples 0 --out build/runs/seq
 
 clean:
 	rm -rf build

@@ -126,9 +126,10 @@ SIGNOFF OPEN.
 | `cells/` | one SPICE subcircuit a block, the top `hall_frontend`, `hall_frontend_core`, which is the top less its sequencer, and `hall_frontend_analog`, the core less its driver |
 | `rtl/hall_seq.sv` | four-phase sequencer |
 | `bench/` | ngspice testbenches of the configuration, the drift command, the plate model and block testbenches |
-| `bench/seq/` | the sequencer's d_cosim wrapper for the whole-circuit transients |
+| `bench/seq/` | the sequencer's d_cosim wrapper for the whole-circuit transients, its testbench with the real-number model (`hall_seq_tb.sv`), its reset test (`hall_seq_reset_tb.sv`) and the command of the bench seq (`seq_bench.py`) |
 | `trim/hall_trim.py` | gain-trim procedure |
 | `signoff/` | configuration, locked limits and the pending list |
+| `tests/` | unit tests, their inputs in `tests/cases/` (among them `seq_model.params`, the model parameters of the sequencer bench) and the planted faults in `tests/faults/` |
 | `layout/hall_inamp.py` | layout script of the instrumentation amplifier, built by `make` into `build/layout/` |
 | `doc/` | design review, design notes, crossing runs and the in-amp layout plot |
 
@@ -148,6 +149,33 @@ inner net, is simulated where the supply sequence or the held state matters: the
 bench, where VDDD is absent for the first 40 us, and the psrr bench in reset. The noise bench
 holds the switch enables of the reset phase as levels instead, because the operating point of
 the whole front end with its sequencer does not converge (see the design notes).
+
+The sequencer has a bench of its own, seq, whose command (`bench/seq/seq_bench.py`) compiles
+and runs two Icarus testbenches in the run folder. The first, `bench/seq/hall_seq_tb.sv`,
+drives the RTL and the real-number model with the round parameters of
+`tests/cases/seq_model.params` (2.0 V of bias in every phase, REF at 1.5 V and a straight
+in-amp curve of gain 100 at code 16). It runs eight frames after reset and eight more after a
+second reset in phase 2. Every output is compared with its expected level in the middle of
+every half clock period, and the times each output moved in between are counted, so a skipped,
+repeated or extra step fails, as does a move away from a clock or reset edge. The first running
+phase 0 must last a whole period, and VALID must rise at the start of the second frame's
+phase 1. Each frame's held output, read 4.8 us into phase 1 of the next frame, must lie within
+0.5 % plus 10 uV of 8.16 mV/mT times the field, scaled by 0.5 % a code from code 16, at -15, -7,
+0 and +10 mT and codes 16 and 31. A failed check prints one line.
+
+The reset test, `bench/seq/hall_seq_reset_tb.sv`, holds RST_N low from time zero through three
+clock periods, releases it while CLK is low, and asserts it again for two periods while CLK is
+high. It counts the output bits that are X or Z after every clock edge, after every reset edge
+and at every output move, for 20 clock periods after the first release and 12 after the second. In Icarus the flops clear only on a falling
+edge of their reset, which a reset low from time zero never gives, so the test runs the
+sequencer in its d_cosim wrapper, whose 1 ns high at the start gives that edge as in the
+whole-circuit benches. Outputs must be known from 2 ns on.
+
+The bench prints `failures` (row sequencer_bench) and `reset_unknowns` (row sequencer_reset).
+It exits with an error and prints neither when a testbench does not compile or run, or prints
+no count. It also checks that hall_seq in signoff's netlist has the ports of the RTL. The
+planted fault `tests/faults/seq_skip_phase3.patch` takes the sequencer from phase 2 straight
+back to phase 0, and sequencer_bench must fail on it.
 
 ## Averager
 

@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all plate seq model layout test spin flow clean
+.PHONY: all plate seq model layout test spin seq-bench flow clean
 
 all: plate seq model layout
 
@@ -51,6 +51,9 @@ spin: all
 # the sequencer through the stock OpenROAD flow, into build/flow/
 flow:
 	SIGNOFF_DIR= $(PYTHON) flow/flow.py
+
+seq-bench: plate seq
+	signoff sim signoff/hall.toml seq --corner tt --samples 0 --out build/runs/seq
 
 clean:
 	rm -rf build

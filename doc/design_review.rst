@@ -147,7 +147,7 @@ Findings L1 to L8 each came with a failing case. Those still open stand in
      - The RTL sequencer halves a spin run, and spin reads its offset from the first frame.
        With the cuts of C1 to C3 below, CI on a clean clone of 3f4bd25 took 28.3 minutes on
        8 cores and 193 CPU-minutes with the extracted in-amp in every whole-circuit row. The
-       trim search on the model is not built yet, and spin is still above 3 CPU-minutes.
+       trim search now runs on the model, and spin is still above 3 CPU-minutes.
      - CPU time table in the README; spin's time open in ``signoff/pending``
    * - L3
      - Supply rejection at 1 MHz is 28.8 dB at ss_hot. REF carries the ripple, since A6
@@ -178,7 +178,7 @@ Findings L1 to L8 each came with a failing case. Those still open stand in
        clock edges.
      - weakens the output
      - A5 has its own bias line, the switch reference is REF through a 0.74 us filter, and
-       the hold capacitor returns to REF. The valid window in a datasheet is not written yet.
+       the hold capacitor returns to REF. The datasheet states the valid window.
      - output_glitch (spin.out_glitch_mv, at most 6 mV)
    * - L7
      - 780 Ohm trim segments give 0.48 % a step, and the bypass resistances add, so code 31
@@ -191,9 +191,11 @@ Findings L1 to L8 each came with a failing case. Those still open stand in
      - A trim-segment fault can't fail sensitivity_trimmed, because the search picks another
        code.
      - the fault could not fail
-     - The second circuit fault becomes the REF divider tapped at half of VREF, which fails
-       the model's nonlinearity. It comes with the model.
-     - pending with the model
+     - The second circuit fault is a slip in the REF divider, which fails the model's
+       nonlinearity. Tapped at half of VREF it would not fail, because A3 stays linear down
+       to about 0.2 V (see the design notes), so the planted slip taps the divider one unit
+       above VSS, which puts REF near a quarter of VREF.
+     - the [[fault]] entry on nonlinearity_typical
 
 Review of the changed averager and reference
 --------------------------------------------
@@ -255,7 +257,8 @@ AR1 to AR10 follow, with the design's answer to each.
      - None needed. The first running edge starts a whole phase 0 at a rising CLK edge, and
        VALID rises at the start of the second frame's phase 1, when A5 starts holding the
        first frame's result. spin reads each frame while A5 holds it in the next frame.
-     - spin (phase_sequence, valid_v); the valid window goes in the datasheet
+     - spin (phase_sequence, valid_v); the seq bench checks VALID's edge; the datasheet
+       states the valid window
    * - AR6
      - With A4 in transfer the stability deck has no DC point, so A4 sits at a rail.
      - weakens a figure
@@ -315,9 +318,8 @@ Findings C1 to C5 concern CI's cost and the reading of the held output.
      - C2 and C3 below, every whole-circuit run ends 95 us after the first running edge,
        and drift runs its temperatures one after another so that no job holds more than
        its core. CI on a clean clone of 3f4bd25 took 28.3 minutes and 193 CPU-minutes. The
-       trim search on the model, which leaves three of the six or seven trim runs, comes
-       with the model and must pay for the model bench. A shorter lead-in was measured at
-       under 2 % of a run and left.
+       trim search now runs on the model, with one whole-circuit run a plate gain (three in
+       place of seven). A shorter lead-in was measured at under 2 % of a run and left.
      - CPU-minutes of ``.ci/run`` in the README
    * - C2
      - drift at ss_cold and at ss_hot ran the same three runs, since the corners differ
@@ -341,12 +343,15 @@ Findings C1 to C5 concern CI's cost and the reading of the held output.
      - The cause was A5's input pair in a well on VDD, which lost a quarter of every REF
        step from the hold node. Its well is now tied to its tail, and the plateaus agree
        within 20 uV at tt. Every bench reads each frame 4.8 us into phase 1 of the next
-       frame. The valid window goes in the datasheet, which is not written yet.
+       frame. The datasheet states the valid window and the steps, with a plot of the held
+       output over a frame.
      - spin, drift and trim; ``bench/blocks/avg_hold_tt.sp`` outside CI
    * - C5
      - A model bench with a whole-circuit transistor run costs about 25 CPU-minutes at the
        four corners when the REF-divider fault reruns it.
      - breaks the CI budget
-     - Not built yet. The model bench's transistor part must stay short, or the fault's
-       row must rerun little.
-     - ``model`` and ``fault_ref_divider`` in ``signoff/pending``
+     - Both. The model bench's transistor part is one frame at +10 mT, 80 us in all and
+       186 to 208 CPU-seconds against about 320 for a frame pair, beside 37 to 43 s of block
+       runs. The fault fails an own row, nonlinearity_typical, the nonlinearity at tt alone,
+       so it reruns one model bench in place of four.
+     - the [[fault]] entry on nonlinearity_typical and CI's CPU-minutes

@@ -18,6 +18,9 @@ VREF --> refbuf A6 (REF = 0.75 VREF) --> REF = OUTREF     ibias (constant gm) --
 
 ## Results
 
+The datasheet, `doc/datasheet.rst`, gives the figures with the pins, the timing of the held
+output, the trim procedure and the main curves.
+
 The front end's rows come from CI on a clean clone of commit 3f4bd25 (`.ci/run`, with an
 empty HOME), whose `signoff run signoff/hall.toml` ended SIGNOFF OPEN with only the model,
 sequencer-bench and flow rows open. Every whole-circuit row simulates hall_inamp extracted
@@ -34,7 +37,7 @@ from its layout and every other block from its schematic, the transistor-level n
 | supply rejection at 1 MHz (psrr), dB | at least 40 | 50.8 | 48.4 | 46.1 | 52.9 |
 | gain drift -40 to 125 C (drift), % | within 3 | 0.133 | 0.058 (-40 C) | 0.006 (125 C) | 0.344 |
 | noise at 100 kHz (noise), nV/rtHz | at most 30 | 20.2 | 17.8 | 23.5 | 23.5 |
-| trimmed sensitivity at plate_gain 0.95, 1.0, 1.05 (trim), mV/mT | 8.0784 to 8.2416 | 8.158, 8.167, 8.178 (codes 22, 12, 3) | | | |
+| trimmed sensitivity at plate_gain 0.95, 1.0, 1.05 (trim, search on transistors), mV/mT | 8.0784 to 8.2416 | 8.158, 8.167, 8.178 (codes 22, 12, 3) | | | |
 | least phase margin (stability), deg | at least 60 | 71.9 | 72.9 | 73.6 | 70.2 |
 | start-up of the reference (startup), us | at most 20 | 0 | 0 | 0 | 0 |
 | least break-before-make gap (spin), ns | at least 20 | 70.2 | 74.0 | 135.3 | 74.5 |
@@ -44,8 +47,26 @@ from its layout and every other block from its schematic, the transistor-level n
 | OUT's excursion while A5 holds (spin), mV | at most 6 | 1.78 | 1.65 | 1.85 | 1.94 |
 | hall signal of the weakest phase against the plate's (polarity) | at least 0.95 | 1.0025 | 1.0025 | 1.0025 | 1.0025 |
 | A0 current at power-up (powerup), mA | at most 1 | 0.56 | 0.72 | 0.42 | 0.49 |
-| nonlinearity, model agreement and sequencer bench | | not built | | | |
 | planted fault, phase 2 sense wiring swapped | sense_polarity fails | caught: -1.0025 | | | |
+
+The model, the trim search on the model, the sequencer's bench and its flow came after that
+CI run. Their figures below are from `signoff sim signoff/hall.toml BENCH` runs on commit
+e834c1f (`build/runs/`), each bench at the corners shown, with the extracted in-amp.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| nonlinearity over +-15 mT, worst code (model), % FS | at most 0.2 | 0.00002 | 0.00002 | 0.00011 | 0.00005 |
+| model against transistors (model), % | within 2 | 0.15 | 0.09 | 0.23 | 0.20 |
+| trimmed sensitivity at plate_gain 0.95, 1.0, 1.05 (trim, search on the model), mV/mT | 8.0784 to 8.2416 | 8.197, 8.167, 8.178 (codes 23, 12, 3) | | | |
+| sequencer bench failures, unknown outputs after reset (seq) | 0, 0 | 0, 0 | | | |
+| sequencer slack at the slow and the fast corner (flow), ns | at least 0 | 0.381, 0.130 | | | |
+| sequencer routing violations (flow) | 0 | 0 | | | |
+
+The trim run at plate_gain 1.05 was on commit 13c080f, with the same circuit and trim script.
+A planted fault of the REF divider, tapped one unit above VSS so that REF sits near a quarter
+of VREF, gave a nonlinearity of 3.17 % FS at code 31 and 0.86 % FS at code 16 in a model run
+at tt on a patched copy of commit 1abe086. The planted sequencer fault, which skips phase 3,
+gave 504 failures in `signoff run signoff/hall.toml --only faults` on commit fc1df42.
 
 The supply current is held to its limit at tt alone, as the specification sets it. ss_cold
 and ss_hot share the process, supply and passives, so the drift bench runs -40 and 25 C at
@@ -131,17 +152,18 @@ SIGNOFF OPEN.
 | `cells/` | one SPICE subcircuit a block, the top `hall_frontend`, `hall_frontend_core`, which is the top less its sequencer, and `hall_frontend_analog`, the core less its driver |
 | `rtl/hall_seq.sv` | four-phase sequencer |
 | `flow/` | the sequencer's stock OpenROAD flow: script, ORFS configuration, SDC and the post-route timing session |
-| `bench/` | ngspice testbenches of the configuration, the drift command, the plate model and block testbenches |
+| `bench/` | ngspice testbenches of the configuration, the drift and model commands (`model.py`, with its block runs in `model_blocks.py`), the plate model and block testbenches |
 | `bench/seq/` | the sequencer's d_cosim wrapper for the whole-circuit transients, its testbench with the real-number model (`hall_seq_tb.sv`), its reset test (`hall_seq_reset_tb.sv`) and the command of the bench seq (`seq_bench.py`) |
+| `model/` | real-number model of the front end (`hall_model.sv`) and its sweep testbench with the sequencer (`hall_model_tb.sv`) |
 | `trim/hall_trim.py` | gain-trim procedure |
 | `signoff/` | configuration, locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/` (among them `seq_model.params`, the model parameters of the sequencer bench) and the planted faults in `tests/faults/` |
 | `layout/hall_inamp.py` | layout script of the instrumentation amplifier, built by `make` into `build/layout/` |
-| `doc/` | design review, design notes, crossing runs and the in-amp layout plot |
+| `doc/` | datasheet, design review, design notes, crossing runs, and the plots with `plots.py`, which makes every plot but the layout's from signoff's run folders |
 
 ## Sequencer in the benches
 
-The whole-circuit transients (spin, drift, trim and the planted fault) run the sequencer as
+The whole-circuit transients (spin, drift, trim and model) run the sequencer as
 its RTL in Icarus Verilog through ngspice's d_cosim (`bench/frontend_rtl.inc` and
 `bench/seq/`). Each output reaches hall_drv through an sg13g2_buf_1 at VDDD, so the level
 shifters see a kit cell's edge. The plan's rule allows this for a spin above 3 CPU-minutes at
@@ -175,7 +197,9 @@ high. It counts the output bits that are X or Z after every clock edge, after ev
 and at every output move, for 20 clock periods after the first release and 12 after the second. In Icarus the flops clear only on a falling
 edge of their reset, which a reset low from time zero never gives, so the test runs the
 sequencer in its d_cosim wrapper, whose 1 ns high at the start gives that edge as in the
-whole-circuit benches. Outputs must be known from 2 ns on.
+whole-circuit benches. Outputs must be known from 2 ns on. Note that with the wrapper's 1 ns
+pulse removed the test still found no unknown output, because Icarus gives the wrapper's OR
+gate a change at time zero, so the test does not guard that pulse.
 
 The bench prints `failures` (row sequencer_bench) and `reset_unknowns` (row sequencer_reset).
 It exits with an error and prints neither when a testbench does not compile or run, or prints
@@ -186,35 +210,27 @@ back to phase 0, and sequencer_bench must fail on it.
 ## Flow
 
 `flow/flow.py` takes `rtl/hall_seq.sv` through the stock OpenROAD flow (`$FLOW_HOME`, platform
-ihp-sg13g2, Yosys's slang frontend) to a routed layout, then times the final layout with
-OpenSTA in one openroad session a corner: the slow (1.08 V, 125 C) and the fast Liberty
-(1.32 V, -40 C) each alone, with the 5 % derate of `flow/hall_seq.sdc`, setup and hold. It
-prints the worse of the two slacks at each corner and the detailed router's violations of the
-final route, and is the bench flow of `signoff/hall.toml` (rows sequencer_slack_slow,
-sequencer_slack_fast and sequencer_routing). It works in signoff's run folder, or in
-`build/flow/` under `make flow`, and fails on a failed step or a missing or unread report.
+ihp-sg13g2, Yosys's slang frontend) to a routed block, then times it with OpenSTA, one
+session for the slow Liberty (1.08 V, 125 C) and one for the fast (1.32 V, -40 C), with the
+5 % derate of `flow/hall_seq.sdc`. It prints the worse of the setup and hold slack at each
+corner and the detailed router's violations of the final route, and fails on a failed step or
+a missing or unread report. It is the bench flow, and `make flow` runs it into `build/flow/`.
 
-- `flow/config.mk`: a core of 100 um, 20 um inside a 140 um die, for the power ring; CORNERS
-  slow and fast, so that the flow repairs both, with a hold margin of 0.1 ns; clock-tree
-  clusters of at most 8 sinks, the Liberty's fanout limit, and buffers every 100 um; routing
-  tracks at 0.48 um in x and 0.42 um in y (`flow/make_tracks.tcl`) with a layer adjustment of
-  0.3 (`flow/fastroute.tcl`); fillers without decap cells.
-- `flow/hall_seq.sdc`: the 100 kHz clock, with 0.2 ns of setup and 0.05 ns of hold
-  uncertainty; outputs due 2 us before the next edge of either sense, so settled within 3 us
-  of each edge, and held until the edge, with 5 fF loads; inputs driven by sg13g2_buf_4. RST_N
-  is asynchronous, and two registers synchronise its release: it must reach every reset pin
-  within 1 us, and has no removal check.
-- Parasitics: the flow's OpenRCX extraction of the final route with the platform's nominal
-  rules, scaled by 1.12 in capacitance and 1.17 in resistance at the slow corner and by 0.88
-  and 0.83 at the fast one, the spread of the kit's max and min rule sets against its nominal
-  set.
+The flow repairs both corners (CORNERS slow and fast, a hold margin of 0.1 ns). The core is
+100 um square, 20 um inside the die, to leave room for the power ring. Clock-tree clusters
+hold at most 8 sinks, the Liberty's fanout limit, and the tracks are set on the cells' grid
+(`flow/make_tracks.tcl`, `flow/fastroute.tcl`). The fillers contain no decap cells.
 
-`signoff sim signoff/hall.toml flow --corner tt --samples 0` on this configuration gave 0.3813 ns
-at the slow corner and 0.1297 ns at the fast one, both the hold slack of the register `wrapped`
-onto itself (setup slack is 999 ns on the reset bound and 2999 ns on clocked paths), and no
-route violation. Synthesis gives 47 cells, 14 of them flip-flops; the placed block takes
-1121 um2, 12 % of the core. The flow's `make lvs` is not used.
+The SDC gives the 100 kHz clock 0.2 ns of setup and 0.05 ns of hold uncertainty. Outputs must
+settle within 3 us of either clock edge, with 5 fF loads, and inputs are driven by
+sg13g2_buf_4. RST_N is asynchronous and two registers synchronise its release, so it is only
+bound to reach every reset pin within 1 us. The flow extracts the route with the platform's
+nominal rules, and each corner scales that by the spread of the kit's rule sets (capacitance
+1.12 and resistance 1.17 at slow, 0.88 and 0.83 at fast).
 
+The block has 47 cells, 14 of them flip-flops, and takes 1121 um2, 12 % of the core. Both
+corners' worst slack is the hold check of the register `wrapped` onto itself. The flow's
+`make lvs` is not used.
 
 ## Averager
 
@@ -237,6 +253,33 @@ which follows REF through A5, settles within 4 us of each edge after excursions 
 microsecond before a clock edge while A5 holds. Every whole-circuit bench reads each frame
 4.8 us into phase 1 of the next frame.
 
+## Real-number model
+
+`model/hall_model.sv` follows the signal from the plate to OUT with real numbers, driven by the
+sequencer's outputs. The plate gives 40.8 uV/mT per volt of bias in each phase, times the
+plate's gain and, where the plate's Hall coefficient follows temperature, the Arora mobility
+ratio, with the offset of its 1 % arm in the pattern (-, +, +, -) of phases 0 to 3. The bias of
+each phase, the in-amp's gain at every code, its transfer curve at code 16 with REF from its
+buffer, its settling time constant and the averager's charge gain and offset are read from a
+parameter file. Another code scales the input of the curve, so the output limits stay in
+place. VA moves to its new value at every phase edge with the settling time constant, the
+averager samples it at the end of each track window, and A5 follows the integrator in
+phase 0.
+
+The model bench (`bench/model.py`) writes the parameter file at its corner from three block
+runs of the transistor netlists (`bench/model_blocks.py`): A0 with the matrix and plate in each
+phase, the extracted in-amp with A6 as REF (gain at the 32 codes, DC curve over +-9 mV at the
+input, a 1 V step), and the averager with A6 over two frames of a known pattern. It runs the
+model with the RTL sequencer in Icarus over -15 to +15 mT at every code, one frame a field, and
+prints the nonlinearity, the largest distance from the least-squares line in percent of that
+line's output at 15 mT, worst over the codes. One whole-circuit frame at +10 mT at code 16
+then gives the transistors' sensitivity, and the bench prints the model's difference from it.
+
+`trim/hall_trim.py` runs the same block runs with the plate's gain, takes the model's
+sensitivity at every code from its outputs at -10 and +10 mT, chooses the code nearest
+8.16 mV/mT and checks that code with one whole-circuit run at -10 and +10 mT. The row judges
+that transistor figure.
+
 ## CPU time
 
 CPU time of one run, one ngspice thread, from the CI run above, with eight jobs at a time on
@@ -247,7 +290,10 @@ alone with `signoff sim signoff/hall.toml BENCH --corner tt`.
 |---|---|
 | spin | 308 s at tt (120 us of the whole circuit), 288 to 328 s over the corners and seeds |
 | drift | 288 to 373 s a run, three runs at tt and ff_hot and two at ss_cold and ss_hot, one after another; 421 s for the repeated cold run at tt |
-| trim | 317 to 342 s a run, two or three runs a plate gain |
+| trim | 317 to 342 s a run, two or three runs a plate gain (search on transistors) |
+| model | 37 to 43 s of block runs and 186 to 208 s for the whole-circuit frame a corner (`signoff sim`, four corners side by side) |
+| trim on the model | 39 to 43 s of block runs and 318 to 349 s for the whole-circuit run a plate gain (`signoff sim`) |
+| seq | under 2 s |
 | psrr | 85 s a corner |
 | noise | 56 s a corner |
 | powerup | 71 s a corner |

@@ -41,6 +41,12 @@ def figures(text, pattern):
     return {match[0]: float(match[1]) for match in re.findall(rf"^({pattern}) = (\S+)$", text, re.M)}
 
 
+def finish(figure, label, out):
+    figure.text(0.01, 0.01, label, fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out, dpi=90)
+
+
 def sweep(folder, code=16):
     points = re.findall(rf"^point {code} (-?\d+) (\S+)$", read(folder / "model_sweep.log"), re.M)
     if len(points) != 31:
@@ -67,9 +73,7 @@ def plot_transfer(spec, label, out):
     bottom.set_xlabel("field (mT)")
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
-    figure.text(0.01, 0.01, label, fontsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out, dpi=90)
+    finish(figure, label, out)
 
 
 def plot_trim(spec, label, out):
@@ -85,9 +89,7 @@ def plot_trim(spec, label, out):
     axis.set_title("In-amp gain against trim code (extracted layout)")
     axis.grid(True, alpha=0.3)
     axis.legend()
-    figure.text(0.01, 0.01, label, fontsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out, dpi=90)
+    finish(figure, label, out)
 
 
 def plot_drift(spec, label, out):
@@ -105,9 +107,7 @@ def plot_drift(spec, label, out):
     axis.set_title("Electronic gain drift, plate mobility excluded (extracted in-amp)")
     axis.grid(True, alpha=0.3)
     axis.legend()
-    figure.text(0.01, 0.01, label, fontsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out, dpi=90)
+    finish(figure, label, out)
 
 
 def plot_held(spec, label, out):
@@ -154,9 +154,7 @@ def plot_held(spec, label, out):
         axis.axvspan(50, time[-1], color="green", alpha=0.06)
         for instant in (READ_TIME - T_FRAME, READ_TIME):
             axis.axvline(instant * 1e6, color="red", linestyle="--", linewidth=0.8)
-    figure.text(0.01, 0.01, label + ". Shaded: A5 holds. Dashed: read instants of the benches.", fontsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out, dpi=90)
+    finish(figure, label + ". Shaded: A5 holds. Dashed: read instants of the benches.", out)
 
 
 def main():

@@ -4,6 +4,7 @@
 ss_cold runs -40 and 25 C and ss_hot 25 and 125 C, since the two corners differ only in temperature."""
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import frontend_run
 from frontend_run import OPTIONS, PLATE_UV_PER_MT, RunError
@@ -79,10 +80,14 @@ def main():
         steps = temperatures(corner)
         print(f"temperature_runs = {len(steps)}")
 
-        # one run after another, since signoff already keeps every core busy with other runs
+        # side by side, since drift's serial chain of three runs set CI's wall time once the
+        # trim search ran on the model
+        with ThreadPoolExecutor(max_workers=len(steps)) as pool:
+            runs = {name: pool.submit(frontend_run.run_deck, folder, f"drift_{name}", deck_text(temp, circuit), NAMES)
+                    for name, temp in steps}
+            results = {name: run.result() for name, run in runs.items()}
         gains = {}
-        for name, temp in steps:
-            values, retries, cpu = frontend_run.run_deck(folder, f"drift_{name}", deck_text(temp, circuit), NAMES)
+        for name, (values, retries, cpu) in results.items():
             gains[name] = gain(values["drift_out_low"], values["drift_out_high"])
             print(f"gain_{name} = {gains[name]:.5f}")
             print(f"retries_{name} = {retries}")

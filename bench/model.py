@@ -52,7 +52,7 @@ def worst_code(values):
     return max(sorted(values), key=lambda code: values[code])
 
 
-def main():
+def main(model_only=False):
     try:
         header, netlist, folder = frontend_run.signoff_paths()
         temp_c, tc_hall = model_blocks.corner_settings()
@@ -77,6 +77,8 @@ def main():
         print(f"nonlin_pct_fs = {nonlinear[code]:.6f}", flush=True)
         model_sens = sensitivity(points[NOMINAL_CODE][FIELD_MT])
         print(f"model_sens_mv_per_mt = {model_sens:.5f}", flush=True)
+        if model_only:
+            return 0
 
         # one whole-circuit run
         circuit = frontend_run.circuit(folder, header, netlist)
@@ -95,4 +97,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    if sys.argv[1:] not in ([], ["--model-only"]):
+        sys.exit(f"usage: {sys.argv[0]} [--model-only]")
+    sys.exit(main(model_only=sys.argv[1:] == ["--model-only"]))

@@ -152,12 +152,12 @@ after any edge of phases 1 to 3. The testbenches read it 4.8 us into phase 1.
 The settled levels of the three held phases agree within 20 uV at tt and ss_cold (spin at tt,
 ``build/runs/spin_hold``, extracted in-amp). At 125 C the leakage of the hold node lets them
 drift by 55 uV (ss_hot) and 92 uV (ff_hot) over the 20 us of phases 1 to 3, which is 0.9 uV at
-the plate.
+the plate (spin waveforms, CI on a clean clone of 3f4bd25, the same circuit).
 
 .. figure:: held_output.png
 
    OUT - OUTREF and VA - REF at tt over the frame at +10 mT and the update that follows it
-   (spin, CI on a clean clone of 3f4bd25, extracted in-amp). The shaded spans are A5's hold
+   (spin, CI on a clean clone of 9fa823b, extracted in-amp). The shaded spans are A5's hold
    windows and the dashed lines the read instants of the testbenches.
 
 Electrical characteristics
@@ -168,11 +168,9 @@ process at 3.0 V and -40 or 125 C with worst-case passives, and ff_hot is the fa
 3.6 V and 125 C with best-case passives. The plate runs with its resistance following
 temperature and its Hall coefficient held, so the figures judge the electronic chain.
 
-The transistor figures come from CI on a clean clone of commit 3f4bd25 (``signoff run
-signoff/hall.toml``) with hall_inamp extracted from its layout and every other block from its
-schematic. The circuits have not changed since. The model figures come from the model bench
-on commit e834c1f (``signoff sim signoff/hall.toml model``, ``build/runs/model_<corner>``),
-whose block runs also simulate the extracted in-amp.
+Every figure comes from CI on a clean clone of commit 9fa823b (``signoff run
+signoff/hall.toml``), with hall_inamp extracted from its layout and every other block from
+its schematic. The model's block runs also simulate the extracted in-amp.
 
 .. list-table::
    :header-rows: 1
@@ -284,12 +282,12 @@ and 8.291 mV/mT on transistors).
 .. figure:: transfer.png
 
    OUT - OUTREF against field at code 16 and its distance from the least-squares line (model
-   bench at tt on commit e834c1f).
+   bench at tt, CI on a clean clone of 9fa823b).
 
 .. figure:: gain_drift.png
 
    Electronic gain against temperature, referred to 25 C (drift, CI on a clean clone of
-   3f4bd25, extracted in-amp). The slow process is covered once, its cold half at ss_cold
+   9fa823b, extracted in-amp). The slow process is covered once, its cold half at ss_cold
    and its hot half at ss_hot.
 
 Gain trim
@@ -331,15 +329,14 @@ confirms the choice with one whole-circuit run.
      - 8.178
 
 The limit is 8.16 mV/mT within 1 % (8.0784 to 8.2416). The figures are from the trim bench at
-tt (``signoff sim signoff/hall.toml trim``), on commit e834c1f for plates of 0.95 and 1.0 and
-on commit 13c080f for 1.05, in ``build/runs/trim_model_<gain>``, with the extracted in-amp.
-The model reads 0.2 % below the transistors at tt, so at 0.95 it chose code 23, one above the
-code that a search on transistors found in CI on 3f4bd25 (22, 8.158 mV/mT).
+tt in CI on a clean clone of 9fa823b, with the extracted in-amp. The model reads 0.24 % below
+the transistors at tt, so at 0.95 it chose code 23, one above the code that an earlier search
+on transistors found (22, 8.158 mV/mT in CI on a clean clone of 3f4bd25).
 
 .. figure:: trim_gain.png
 
-   In-amp gain against trim code at the four corners (the model bench's block runs on commit
-   e834c1f, extracted in-amp with REF from its buffer).
+   In-amp gain against trim code at the four corners (the model bench's block runs, CI on a
+   clean clone of 9fa823b, extracted in-amp with REF from its buffer).
 
 Layout
 ------
@@ -348,7 +345,7 @@ The instrumentation amplifier is drawn by ``layout/hall_inamp.py`` with the kit'
 difference-stage resistors and trim segments and the input pairs of A1 and A2 are placed in
 common centroid with dummies. It takes 125000 um2 with 5.65 pF of extracted wiring, is DRC
 clean and matches its schematic (``signoff run signoff/hall_inamp.toml``, SIGNOFF PASS in CI
-on a clean clone of 3f4bd25). Every whole-circuit figure above simulates it extracted.
+on a clean clone of 9fa823b). Every whole-circuit figure above simulates it extracted.
 
 .. figure:: hall_inamp_layout.png
 
@@ -357,5 +354,5 @@ on a clean clone of 3f4bd25). Every whole-circuit figure above simulates it extr
 The sequencer goes through the stock OpenROAD flow on ihp-sg13g2 (``flow/flow.py``) to a
 routed block of 47 cells, 14 of them flip-flops, in a 140 um die. With a 5 % derate the worst
 slack is 0.381 ns at the slow corner (1.08 V, 125 C) and 0.130 ns at the fast corner
-(1.32 V, -40 C), both hold checks, with no routing violation (flow on commit e834c1f,
-``build/runs/flow``).
+(1.32 V, -40 C), both hold checks, with no routing violation (flow, CI on a clean clone of
+9fa823b).

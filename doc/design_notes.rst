@@ -312,6 +312,11 @@ Drift in one deck
    one after another again, so that no job starts more processes than the one core it
    holds.
 
+   With the trim search on the model, a trim job is one whole-circuit run, and the serial
+   drift became the tail again. In CI on a clean clone of 9fa823b drift at tt ran from 11 to
+   29 minutes into the spec group, the last six of them with six cores idle, and CI took 35.5
+   minutes. drift now runs its temperatures side by side once more.
+
 Spin run time
    The typical spin run takes 314 CPU-seconds with 1 aF on every node: 20428 time points,
    29 % of them rejected, and 3.6 Newton iterations a point, with 80 % of the time spent
@@ -422,3 +427,12 @@ REF divider tapped at half of VREF
    VA reaches only 0.32 V at -15 mT with REF at 1.0 V. The planted fault is the divider
    tapped one unit above VSS instead of one unit below VREF, which puts REF near a quarter
    of VREF.
+
+REF-divider fault rerunning a whole-circuit frame
+   In CI on a clean clone of 9fa823b the planted REF-divider fault reran the model bench at tt,
+   whose block runs and model gave 3.17 % FS within 75 s. Its whole-circuit frame then stopped
+   twice on its time step at 0.23 us with REF at 0.54 V, and ran through with the truncation
+   factor of 7, so the fault took 345 s at the end of CI, and CI 200.7 CPU-minutes. The
+   fault's row, nonlinearity_typical, now takes its figure from the bench linearity, which is
+   the model bench without its whole-circuit frame (46 CPU-seconds at tt).
+

@@ -319,7 +319,10 @@ Findings C1 to C5 concern CI's cost and the reading of the held output.
        and drift runs its temperatures one after another so that no job holds more than
        its core. CI on a clean clone of 3f4bd25 took 28.3 minutes and 193 CPU-minutes. The
        trim search now runs on the model, with one whole-circuit run a plate gain (three in
-       place of seven). A shorter lead-in was measured at under 2 % of a run and left.
+       place of seven). A shorter lead-in was measured at under 2 % of a run and left. With
+       the model, the sequencer bench and the flow in, CI on a clean clone of 9fa823b took
+       35.5 minutes and 200.7 CPU-minutes. drift then ran its temperatures side by side
+       again, and the REF-divider fault moved to the model alone (C5).
      - CPU-minutes of ``.ci/run`` in the README
    * - C2
      - drift at ss_cold and at ss_hot ran the same three runs, since the corners differ
@@ -352,6 +355,7 @@ Findings C1 to C5 concern CI's cost and the reading of the held output.
      - breaks the CI budget
      - Both. The model bench's transistor part is one frame at +10 mT, 80 us in all and
        186 to 208 CPU-seconds against about 320 for a frame pair, beside 37 to 43 s of block
-       runs. The fault fails an own row, nonlinearity_typical, the nonlinearity at tt alone,
-       so it reruns one model bench in place of four.
+       runs. The fault fails an own row, nonlinearity_typical, the nonlinearity at tt alone
+       from the bench linearity, which is the model bench without its whole-circuit frame,
+       so it reruns block runs and the model at one corner (46 CPU-seconds).
      - the [[fault]] entry on nonlinearity_typical and CI's CPU-minutes

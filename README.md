@@ -21,12 +21,12 @@ VREF --> refbuf A6 (REF = 0.75 VREF) --> REF = OUTREF     ibias (constant gm) --
 The datasheet, `doc/datasheet.rst`, gives the figures with the pins, the timing of the held
 output, the trim procedure and the main curves.
 
-The front end's rows come from CI on a clean clone of commit 3f4bd25 (`.ci/run`, with an
-empty HOME), whose `signoff run signoff/hall.toml` ended SIGNOFF OPEN with only the model,
-sequencer-bench and flow rows open. Every whole-circuit row simulates hall_inamp extracted
-from its layout and every other block from its schematic, the transistor-level netlists of
-`cells/` with estimated wire loads. The whole-circuit benches run the sequencer as its RTL
-(see below).
+The front end's rows come from CI on a clean clone of commit 9fa823b (`.ci/run`, with an
+empty HOME), whose `signoff run signoff/hall.toml` ended SIGNOFF PASS, every row met and the
+three planted faults caught. Every whole-circuit row and the model's block runs simulate
+hall_inamp extracted from its layout and every other block from its schematic, the
+transistor-level netlists of `cells/` with estimated wire loads. The whole-circuit benches
+run the sequencer as its RTL (see below).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -37,9 +37,14 @@ from its layout and every other block from its schematic, the transistor-level n
 | supply rejection at 1 MHz (psrr), dB | at least 40 | 50.8 | 48.4 | 46.1 | 52.9 |
 | gain drift -40 to 125 C (drift), % | within 3 | 0.133 | 0.058 (-40 C) | 0.006 (125 C) | 0.344 |
 | noise at 100 kHz (noise), nV/rtHz | at most 30 | 20.2 | 17.8 | 23.5 | 23.5 |
-| trimmed sensitivity at plate_gain 0.95, 1.0, 1.05 (trim, search on transistors), mV/mT | 8.0784 to 8.2416 | 8.158, 8.167, 8.178 (codes 22, 12, 3) | | | |
+| trimmed sensitivity at plate_gain 0.95, 1.0, 1.05 (trim), mV/mT | 8.0784 to 8.2416 | 8.197, 8.167, 8.178 (codes 23, 12, 3) | | | |
+| nonlinearity over +-15 mT, worst code (model), % FS | at most 0.2 | 0.00002 | 0.00002 | 0.00011 | 0.00005 |
+| model against transistors (model), % | within 2 | 0.15 | 0.09 | 0.23 | 0.20 |
 | least phase margin (stability), deg | at least 60 | 71.9 | 72.9 | 73.6 | 70.2 |
 | start-up of the reference (startup), us | at most 20 | 0 | 0 | 0 | 0 |
+| sequencer bench failures, unknown outputs after reset (seq) | 0, 0 | 0, 0 | | | |
+| sequencer slack at the slow and the fast corner (flow), ns | at least 0 | 0.381, 0.130 | | | |
+| sequencer routing violations (flow) | 0 | 0 | | | |
 | least break-before-make gap (spin), ns | at least 20 | 70.2 | 74.0 | 135.3 | 74.5 |
 | matrix delay after the hold edge (spin), ns | at least 50 | 92.6 | 100.0 | 160.8 | 95.5 |
 | bottom plate before top plate (spin), ns | at least 5 | 24.2 | 26.3 | 42.8 | 25.1 |
@@ -47,34 +52,24 @@ from its layout and every other block from its schematic, the transistor-level n
 | OUT's excursion while A5 holds (spin), mV | at most 6 | 1.78 | 1.65 | 1.85 | 1.94 |
 | hall signal of the weakest phase against the plate's (polarity) | at least 0.95 | 1.0025 | 1.0025 | 1.0025 | 1.0025 |
 | A0 current at power-up (powerup), mA | at most 1 | 0.56 | 0.72 | 0.42 | 0.49 |
-| planted fault, phase 2 sense wiring swapped | sense_polarity fails | caught: -1.0025 | | | |
 
-The model, the trim search on the model, the sequencer's bench and its flow came after that
-CI run. Their figures below are from `signoff sim signoff/hall.toml BENCH` runs on commit
-e834c1f (`build/runs/`), each bench at the corners shown, with the extracted in-amp.
-
-| row | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| nonlinearity over +-15 mT, worst code (model), % FS | at most 0.2 | 0.00002 | 0.00002 | 0.00011 | 0.00005 |
-| model against transistors (model), % | within 2 | 0.15 | 0.09 | 0.23 | 0.20 |
-| trimmed sensitivity at plate_gain 0.95, 1.0, 1.05 (trim, search on the model), mV/mT | 8.0784 to 8.2416 | 8.197, 8.167, 8.178 (codes 23, 12, 3) | | | |
-| sequencer bench failures, unknown outputs after reset (seq) | 0, 0 | 0, 0 | | | |
-| sequencer slack at the slow and the fast corner (flow), ns | at least 0 | 0.381, 0.130 | | | |
-| sequencer routing violations (flow) | 0 | 0 | | | |
-
-The trim run at plate_gain 1.05 was on commit 13c080f, with the same circuit and trim script.
-A planted fault of the REF divider, tapped one unit above VSS so that REF sits near a quarter
-of VREF, gave a nonlinearity of 3.17 % FS at code 31 and 0.86 % FS at code 16 in a model run
-at tt on a patched copy of commit 1abe086. The planted sequencer fault, which skips phase 3,
-gave 504 failures in `signoff run signoff/hall.toml --only faults` on commit fc1df42.
+| planted fault | row that must fail | figure in CI |
+|---|---|---|
+| phase 2 sense wiring swapped (`tests/faults/phase2_sense_swap.patch`) | sense_polarity | -1.0025 at every corner |
+| REF divider tapped one unit above VSS (`tests/faults/ref_divider_quarter.patch`) | nonlinearity_typical | 3.17 % FS at tt (code 31) |
+| sequencer skips phase 3 (`tests/faults/seq_skip_phase3.patch`) | sequencer_bench | 504 failures |
+| bit 4's trim segment drawn with half its units (`tests/faults/inamp_bit4_half.patch`) | lvs of hall_inamp | LVS mismatch |
 
 The supply current is held to its limit at tt alone, as the specification sets it. ss_cold
 and ss_hot share the process, supply and passives, so the drift bench runs -40 and 25 C at
 ss_cold and 25 and 125 C at ss_hot, and each prints its own end. At tt the held output is
 0.092 mV at 0 mT and 83.44 mV at +10 mT, a chain gain of 102.1 with the plate current of
-0.49 mA. One of the 31 whole-circuit runs was repeated: the cold drift run at tt stopped on
-its time step at 0.31 us of the supply ramp, again with 1 aF on every node, and ran through
-with the truncation factor of 7 (see the design notes). The noise figures are estimates from
+0.49 mA. The trim search on the model chose code 23 at plate_gain 0.95, one above the code
+that a search on transistors had found (22, 8.158 mV/mT), because the model reads 0.24 %
+below the transistors at tt. Two whole-circuit runs were repeated after a stop on their time step
+(see the design notes). The cold drift run at tt stopped at 0.31 us of the supply ramp, again
+with 1 aF on every node, and ran through with the truncation factor of 7. The trim run at
+plate_gain 0.95 stopped at 2.26 us and ran through with 1 aF on every node. The noise figures are estimates from
 .noise in the held reset phase, with the in-amp's noise, the kT/C of the sampling and hold
 capacitors and the noise that A4's feedback capacitor and two sampling capacitors keep at the
 end of its reset (12.9, 5.7 and 14.4 nV/rtHz at tt), as ngspice has no periodic noise
@@ -152,7 +147,7 @@ SIGNOFF OPEN.
 | `cells/` | one SPICE subcircuit a block, the top `hall_frontend`, `hall_frontend_core`, which is the top less its sequencer, and `hall_frontend_analog`, the core less its driver |
 | `rtl/hall_seq.sv` | four-phase sequencer |
 | `flow/` | the sequencer's stock OpenROAD flow: script, ORFS configuration, SDC and the post-route timing session |
-| `bench/` | ngspice testbenches of the configuration, the drift and model commands (`model.py`, with its block runs in `model_blocks.py`), the plate model and block testbenches |
+| `bench/` | ngspice testbenches of the configuration, the drift and model commands (`model.py`, with its block runs in `model_blocks.py`; `model.py --model-only` is the bench linearity), the plate model and block testbenches |
 | `bench/seq/` | the sequencer's d_cosim wrapper for the whole-circuit transients, its testbench with the real-number model (`hall_seq_tb.sv`), its reset test (`hall_seq_reset_tb.sv`) and the command of the bench seq (`seq_bench.py`) |
 | `model/` | real-number model of the front end (`hall_model.sv`) and its sweep testbench with the sequencer (`hall_model_tb.sv`) |
 | `trim/hall_trim.py` | gain-trim procedure |
@@ -288,11 +283,11 @@ alone with `signoff sim signoff/hall.toml BENCH --corner tt`.
 
 | bench | CPU time |
 |---|---|
-| spin | 308 s at tt (120 us of the whole circuit), 288 to 328 s over the corners and seeds |
-| drift | 288 to 373 s a run, three runs at tt and ff_hot and two at ss_cold and ss_hot, one after another; 421 s for the repeated cold run at tt |
-| trim | 317 to 342 s a run, two or three runs a plate gain (search on transistors) |
-| model | 37 to 43 s of block runs and 186 to 208 s for the whole-circuit frame a corner (`signoff sim`, four corners side by side) |
-| trim on the model | 39 to 43 s of block runs and 318 to 349 s for the whole-circuit run a plate gain (`signoff sim`) |
+| spin | 347 s at tt (120 us of the whole circuit), 320 to 389 s over the corners and seeds |
+| drift | 302 to 343 s a run, three runs at tt and ff_hot and two at ss_cold and ss_hot; 418 s for the cold run at tt with its two stopped attempts |
+| trim | 41 to 42 s of block runs and 328 to 347 s for the whole-circuit run a plate gain |
+| model | 33 to 45 s of block runs and 183 to 209 s for the whole-circuit frame a corner |
+| linearity | 46 s at tt, the model bench's block runs and model alone |
 | seq | under 2 s |
 | psrr | 85 s a corner |
 | noise | 56 s a corner |
@@ -301,7 +296,12 @@ alone with `signoff sim signoff/hall.toml BENCH --corner tt`.
 | startup, polarity | about 2 s a corner |
 | flow | 65 s for the whole flow and both timing sessions, 56 s elapsed with NUM_CORES=2 (`signoff sim`, timed alone) |
 
-CI (`.ci/run` on a clean clone of commit 3f4bd25, with an empty HOME) took 28.3 minutes and
-193 CPU-minutes, of which the 31 whole-circuit runs took 169. Its last 5 minutes were the
-third trim run at plate_gain 1.05, whose search needed a neighbour of the predicted code.
+CI on a clean clone of 9fa823b took 35.5 minutes and 200.7 CPU-minutes, of which the whole-circuit
+runs took about 178. That is over both the 30 minutes and the 200 CPU-minutes that CI is
+held to. Drift ran its temperatures one after another, so its run at tt (06:11 to 06:29)
+was the last job of the spec group, with six cores idle for its last 6 minutes, and the
+planted REF-divider fault reran the model bench at tt with its whole-circuit frame, which
+stopped twice on its time step with REF at 0.54 V (345 s). drift now runs its temperatures
+side by side, and the fault fails a row of its own bench, linearity, the model bench without
+its whole-circuit frame (46 s).
 Spin is over the plan's 3 CPU-minutes, and `signoff/pending` lists it.

@@ -315,7 +315,8 @@ Drift in one deck
    With the trim search on the model, a trim job is one whole-circuit run, and the serial
    drift became the tail again. In CI on a clean clone of 9fa823b drift at tt ran from 11 to
    29 minutes into the spec group, the last six of them with six cores idle, and CI took 35.5
-   minutes. drift now runs its temperatures side by side once more.
+   minutes. drift now runs its temperatures side by side once more, and CI on a clean clone
+   of 40cf34e took 24.3 minutes, with drift at tt ending 3 minutes before the spec group.
 
 Spin run time
    The typical spin run takes 314 CPU-seconds with 1 aF on every node: 20428 time points,

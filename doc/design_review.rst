@@ -322,7 +322,8 @@ Findings C1 to C5 concern CI's cost and the reading of the held output.
        place of seven). A shorter lead-in was measured at under 2 % of a run and left. With
        the model, the sequencer bench and the flow in, CI on a clean clone of 9fa823b took
        35.5 minutes and 200.7 CPU-minutes. drift then ran its temperatures side by side
-       again, and the REF-divider fault moved to the model alone (C5).
+       again, and the REF-divider fault moved to the model alone (C5). CI on a clean clone
+       of 40cf34e took 24.3 minutes and 178.5 CPU-minutes.
      - CPU-minutes of ``.ci/run`` in the README
    * - C2
      - drift at ss_cold and at ss_hot ran the same three runs, since the corners differ

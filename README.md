@@ -277,17 +277,18 @@ that transistor figure.
 
 ## CPU time
 
-CPU time of one run, one ngspice thread, from the CI run above, with eight jobs at a time on
-8 cores. Every whole-circuit run simulates the extracted in-amp. The block benches were timed
-alone with `signoff sim signoff/hall.toml BENCH --corner tt`.
+CPU time of one run, one ngspice thread, from CI on a clean clone of 40cf34e, with eight
+jobs at a time on 8 cores (drift's runs side by side beside them). Every whole-circuit run
+simulates the extracted in-amp. The block benches were timed alone with `signoff sim
+signoff/hall.toml BENCH --corner tt`.
 
 | bench | CPU time |
 |---|---|
-| spin | 347 s at tt (120 us of the whole circuit), 320 to 389 s over the corners and seeds |
-| drift | 302 to 343 s a run, three runs at tt and ff_hot and two at ss_cold and ss_hot; 418 s for the cold run at tt with its two stopped attempts |
-| trim | 41 to 42 s of block runs and 328 to 347 s for the whole-circuit run a plate gain |
-| model | 33 to 45 s of block runs and 183 to 209 s for the whole-circuit frame a corner |
-| linearity | 46 s at tt, the model bench's block runs and model alone |
+| spin | 343 s at tt (120 us of the whole circuit), 265 to 358 s over the corners and seeds |
+| drift | 270 to 307 s a run, three runs at tt and ff_hot and two at ss_cold and ss_hot; 360 s for the cold run at tt with its two stopped attempts |
+| trim | 34 to 37 s of block runs and 288 to 307 s for the whole-circuit run a plate gain |
+| model | 35 to 46 s of block runs and 154 to 189 s for the whole-circuit frame a corner |
+| linearity | 43 s at tt, the model bench's block runs and model alone |
 | seq | under 2 s |
 | psrr | 85 s a corner |
 | noise | 56 s a corner |
@@ -296,12 +297,18 @@ alone with `signoff sim signoff/hall.toml BENCH --corner tt`.
 | startup, polarity | about 2 s a corner |
 | flow | 65 s for the whole flow and both timing sessions, 56 s elapsed with NUM_CORES=2 (`signoff sim`, timed alone) |
 
-CI on a clean clone of 9fa823b took 35.5 minutes and 200.7 CPU-minutes, of which the whole-circuit
-runs took about 178. That is over both the 30 minutes and the 200 CPU-minutes that CI is
-held to. Drift ran its temperatures one after another, so its run at tt (06:11 to 06:29)
-was the last job of the spec group, with six cores idle for its last 6 minutes, and the
-planted REF-divider fault reran the model bench at tt with its whole-circuit frame, which
-stopped twice on its time step with REF at 0.54 V (345 s). drift now runs its temperatures
-side by side, and the fault fails a row of its own bench, linearity, the model bench without
-its whole-circuit frame (46 s).
+CI on a clean clone of 40cf34e took 24.3 minutes and 178.5 CPU-minutes, and gave the same
+figures as the run of 9fa823b above. `signoff run` on both configurations ended SIGNOFF PASS.
+The spec group took 23 minutes and the planted faults 70 s. The last whole-circuit jobs were
+drift at tt and the model bench, which ended 3 to 5 minutes before the spec group.
+
+The earlier run on 9fa823b took 35.5 minutes and 200.7 CPU-minutes, over both the 30
+minutes and the 200 CPU-minutes that CI is held to. Drift then ran its temperatures one after
+another, so its run at tt was the last job of the spec group, with six cores idle for its
+last 6 minutes, and the planted REF-divider fault reran the model bench at tt with its
+whole-circuit frame, which stopped twice on its time step with REF at 0.54 V (345 s). drift
+now runs its temperatures side by side, and the fault fails a row of its own bench,
+linearity, the model bench without its whole-circuit frame. The CPU time of the same run
+moves by about 10 % with the machine's load (spin at tt took 347 s on 9fa823b and 343 s on
+40cf34e, seed 5 took 320 and 292 s).
 Spin is over the plan's 3 CPU-minutes, and `signoff/pending` lists it.

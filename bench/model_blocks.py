@@ -21,33 +21,11 @@ CURVE_STEP = 0.25e-3
 AVERAGER_SIGNAL = 0.1
 AVERAGER_OFFSET = 0.5
 
-BIAS_DECK = """\
-* one matrix a phase, each driven by its own bias amplifier and held in its phase
-* by enables at the rails
-vdd vdd 0 dc {vdd}
+BIAS_DECK = f"""\
+vdd vdd 0 dc {{vdd}}
 vref vref 0 dc 2.0
 vb b 0 dc 0
-.model plate_model hall_plate tc_res=1 tc_hall=0 noise=0 plate_gain=1
-
-iib0 vdd ib0 dc 10u
-xa00 vdd 0 vref bhs0 bh0 ib0 hall_biasbuf
-xspin0 vdd 0 bh0 bhs0 inp0 inn0 p0c1 p0c2 p0c3 p0c4 vdd 0 0 0 0 0 vdd 0 vdd 0 hall_spin
-nplate0 p0c1 p0c2 p0c3 p0c4 b plate_model
-
-iib1 vdd ib1 dc 10u
-xa01 vdd 0 vref bhs1 bh1 ib1 hall_biasbuf
-xspin1 vdd 0 bh1 bhs1 inp1 inn1 p1c1 p1c2 p1c3 p1c4 0 vdd 0 0 0 0 0 vdd 0 vdd hall_spin
-nplate1 p1c1 p1c2 p1c3 p1c4 b plate_model
-
-iib2 vdd ib2 dc 10u
-xa02 vdd 0 vref bhs2 bh2 ib2 hall_biasbuf
-xspin2 vdd 0 bh2 bhs2 inp2 inn2 p2c1 p2c2 p2c3 p2c4 0 0 vdd 0 vdd 0 0 0 vdd 0 hall_spin
-nplate2 p2c1 p2c2 p2c3 p2c4 b plate_model
-
-iib3 vdd ib3 dc 10u
-xa03 vdd 0 vref bhs3 bh3 ib3 hall_biasbuf
-xspin3 vdd 0 bh3 bhs3 inp3 inn3 p3c1 p3c2 p3c3 p3c4 0 0 0 vdd 0 vdd 0 0 0 vdd hall_spin
-nplate3 p3c1 p3c2 p3c3 p3c4 b plate_model
+.include "{ROOT / 'bench' / 'blocks' / 'phase_matrices.inc'}"
 
 .options method=gear reltol=1e-4
 
@@ -328,17 +306,22 @@ def nonlinearity(points):
     largest field."""
     if len(points) < 3:
         raise RunError(f"{len(points)} points are too few for a nonlinearity")
+    slope, deviation = line_deviation(points)
+    if not slope > 0:
+        raise RunError(f"the output falls with the field (slope {slope:g}): field or output swapped")
+    full_scale = slope * max(abs(field) for field in points)
+    return max(abs(value) for value in deviation.values()) / full_scale * 100
+
+
+def line_deviation(points):
+    """Slope of the least-squares line through points (field: output), and each output's distance from it."""
     fields = sorted(points)
     count = len(fields)
     mean_field = sum(fields) / count
     mean_out = sum(points[field] for field in fields) / count
     spread = sum((field - mean_field) ** 2 for field in fields)
     slope = sum((field - mean_field) * (points[field] - mean_out) for field in fields) / spread
-    if not slope > 0:
-        raise RunError(f"the output falls with the field (slope {slope:g}): field or output swapped")
-    full_scale = slope * max(abs(field) for field in fields)
-    worst = max(abs(points[field] - mean_out - slope * (field - mean_field)) for field in fields)
-    return worst / full_scale * 100
+    return slope, {field: points[field] - mean_out - slope * (field - mean_field) for field in fields}
 
 
 def corner_settings():

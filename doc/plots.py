@@ -10,6 +10,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import model_blocks  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 TEMPERATURES = {"cold": -40, "room": 25, "hot": 125}
 T_RUN = 25e-6
@@ -56,13 +59,9 @@ def sweep(folder, code=16):
 
 def plot_transfer(spec, label, out):
     fields, values = sweep(find(spec, "model", "tt"))
-    count = len(fields)
-    mean_field = sum(fields) / count
-    mean_out = sum(values) / count
-    slope = (sum((f - mean_field) * (v - mean_out) for f, v in zip(fields, values))
-             / sum((f - mean_field) ** 2 for f in fields))
-    full_scale = slope * max(abs(f) for f in fields)
-    error = [(v - mean_out - slope * (f - mean_field)) / full_scale * 100 for f, v in zip(fields, values)]
+    slope, deviation = model_blocks.line_deviation(dict(zip(fields, values)))
+    full_scale = slope * max(abs(field) for field in fields)
+    error = [deviation[field] / full_scale * 100 for field in fields]
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     top.plot(fields, [v * 1e3 for v in values], "o-", markersize=3)

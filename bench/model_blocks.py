@@ -18,9 +18,14 @@ CURVE_STEP = 0.25e-3
 
 # va - ref of the averager runs, before demodulation: the field part and the plate
 # offset part, which the four phases carry with the signs (-, +, +, -)
+PLATE_SENSITIVITY = 40.8e-6
+
 AVERAGER_SIGNAL = 0.1
 AVERAGER_OFFSET = 0.5
 
+# the field steps from -10 to +10 mT, which cancels the plate offset, and each phase's
+# hall voltage is referred to the nominal one for the bias across its driven contacts.
+# the matrix's loading of the sense pair makes that factor 1.0025, not 1
 BIAS_DECK = f"""\
 vdd vdd 0 dc {{vdd}}
 vref vref 0 dc 2.0
@@ -30,16 +35,29 @@ vb b 0 dc 0
 .options method=gear reltol=1e-4
 
 .control
-op
-let bias0 = v(p0c1) - v(p0c3)
-let bias1 = v(p1c2) - v(p1c4)
-let bias2 = v(p2c3) - v(p2c1)
-let bias3 = v(p3c4) - v(p3c2)
-let sense_cm = (v(inp0) + v(inn0) + v(inp1) + v(inn1) + v(inp2) + v(inn2) + v(inp3) + v(inn3)) / 8
+dc vb -10 10 20
+let bias0 = mean(v(p0c1) - v(p0c3))
+let bias1 = mean(v(p1c2) - v(p1c4))
+let bias2 = mean(v(p2c3) - v(p2c1))
+let bias3 = mean(v(p3c4) - v(p3c2))
+let sense_cm = mean(v(inp0) + v(inn0) + v(inp1) + v(inn1) + v(inp2) + v(inn2) + v(inp3) + v(inn3)) / 8
+let nominal = 20 * {PLATE_SENSITIVITY:g}
+let step0 = v(inp0) - v(inn0)
+let step1 = v(inp1) - v(inn1)
+let step2 = v(inp2) - v(inn2)
+let step3 = v(inp3) - v(inn3)
+let hall_factor0 = (step0[1] - step0[0]) / (nominal * bias0)
+let hall_factor1 = (step1[1] - step1[0]) / (nominal * bias1)
+let hall_factor2 = -(step2[1] - step2[0]) / (nominal * bias2)
+let hall_factor3 = -(step3[1] - step3[0]) / (nominal * bias3)
 echo "bias0 = $&bias0"
 echo "bias1 = $&bias1"
 echo "bias2 = $&bias2"
 echo "bias3 = $&bias3"
+echo "hall_factor0 = $&hall_factor0"
+echo "hall_factor1 = $&hall_factor1"
+echo "hall_factor2 = $&hall_factor2"
+echo "hall_factor3 = $&hall_factor3"
 echo "sense_cm = $&sense_cm"
 .endc
 .end
@@ -218,7 +236,8 @@ def run_blocks(folder, header, netlist):
 
     text = block_deck("model: bias amplifier, matrix and plate in each phase", header, netlist, BIAS_DECK)
     (folder / "model_bias.sp").write_text(text)
-    bias, cpu = frontend_run.run_ngspice(folder / "model_bias.sp", ("bias0", "bias1", "bias2", "bias3", "sense_cm"))
+    bias_names = tuple(f"{name}{phase}" for name in ("bias", "hall_factor") for phase in range(4))
+    bias, cpu = frontend_run.run_ngspice(folder / "model_bias.sp", bias_names + ("sense_cm",))
     spent += cpu
 
     body = INAMP_DECK.format(sense_cm=bias["sense_cm"], span=CURVE_SPAN, step=CURVE_STEP)
@@ -237,7 +256,7 @@ def run_blocks(folder, header, netlist):
     averager, cpu = frontend_run.run_ngspice(folder / "model_avg.sp", ("avg_gain", "avg_offset"))
     spent += cpu
 
-    params = {f"bias{phase}": bias[f"bias{phase}"] for phase in range(4)}
+    params = {name: bias[name] for name in bias_names}
     params.update({name: inamp[name] for name in names})
     params.update(averager)
     for name, value in params.items():
@@ -248,7 +267,7 @@ def run_blocks(folder, header, netlist):
 
 def write_params(path, params, curve, temp_c, plate_gain, tc_hall):
     """The model's parameter file, one name and value a line."""
-    lines = [f"temp_c {temp_c:.6g}", f"plate_gain {plate_gain:.6g}", f"tc_hall {tc_hall:d}"]
+    lines = [f"temp_c {temp_c:.6g}", f"plate_gain {plate_gain:.6g}", f"tc_hall {tc_hall:d}", "imode 0"]
     lines += [f"{name} {value:.9e}" for name, value in params.items()]
     for vin, out in curve:
         lines += [f"curve_in {vin:.9e}", f"curve_out {out:.9e}"]
@@ -256,13 +275,14 @@ def write_params(path, params, curve, temp_c, plate_gain, tc_hall):
     return path
 
 
-def run_sweep(params_file, folder, code_first=CODES[0], code_last=CODES[-1]):
-    """Run the model over +-15 mT at every code in Icarus. Returns {code: {field_mt: out - outref}}."""
+def run_sweep(params_file, folder, code_first=CODES[0], code_last=CODES[-1], field_limit=FIELD_MAX_MT, field_step=1):
+    """Run the model over +-field_limit mT at every code in Icarus. Returns {code: {field_mt: out - outref}}."""
     if not MODEL_VVP.exists():
         raise RunError(f"{MODEL_VVP} is missing: run make first")
     log = Path(folder) / "model_sweep.log"
     command = ["vvp", "-n", str(MODEL_VVP), f"+model_params={Path(params_file).resolve()}",
-               f"+code_first={code_first}", f"+code_last={code_last}"]
+               f"+code_first={code_first}", f"+code_last={code_last}",
+               f"+field_limit={field_limit}", f"+field_step={field_step}"]
     try:
         done = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=600)
     except (OSError, subprocess.TimeoutExpired) as error:
@@ -270,10 +290,10 @@ def run_sweep(params_file, folder, code_first=CODES[0], code_last=CODES[-1]):
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RunError(f"the model exited with {done.returncode}, see {log}")
-    return parse_sweep(done.stdout, range(code_first, code_last + 1))
+    return parse_sweep(done.stdout, range(code_first, code_last + 1), range(-field_limit, field_limit + 1, field_step))
 
 
-def parse_sweep(text, codes):
+def parse_sweep(text, codes, fields=range(-FIELD_MAX_MT, FIELD_MAX_MT + 1)):
     points = {code: {} for code in codes}
     finished = False
     for line in text.split("\n"):
@@ -292,7 +312,7 @@ def parse_sweep(text, codes):
             points[code][field] = out
     if not finished:
         raise RunError("the model's sweep did not finish")
-    fields = set(range(-FIELD_MAX_MT, FIELD_MAX_MT + 1))
+    fields = set(fields)
     for code, values in points.items():
         if set(values) != fields:
             raise RunError(f"code {code}: the model gave {len(values)} of {len(fields)} field values")

@@ -437,3 +437,29 @@ REF-divider fault rerunning a whole-circuit frame
    fault's row, nonlinearity_typical, now takes its figure from the bench linearity, which is
    the model bench without its whole-circuit frame (46 CPU-seconds at tt).
 
+
+The model's slope 0.24 % low
+   The model's slope at +-10 mT sat 0.24 % below the transistors' at every trim code (8.1476
+   against 8.1671 mV/mT at code 12, trim at tt, plate_gain 1.0). The model took the hall
+   voltage as 40.8 uV/mT per volt of the bias across the driven contacts, but the plate
+   with its 1 % arm and the matrix on its sense pair gives 1.0025 times that, the figure
+   that the polarity bench prints. The model's bias run now steps the field from -10 to
+   +10 mT and measures that factor in each phase (``hall_factor0`` to ``hall_factor3``),
+   and the model multiplies by it. With the same transistor runs the trim bench then gave
+   0.0006, 0.0099 and 0.0198 % between the model and the transistors at plate_gain 0.95,
+   1.0 and 1.05 (``signoff sim signoff/hall.toml trim --corner tt``, extracted in-amp), and
+   the search on the model chose code 22 at plate_gain 0.95 (8.1576 mV/mT), where it had
+   chosen 23.
+
+Stop on the time step at 2.27 us
+   A whole-circuit deck of the trim run at plate_gain 0.95 and code 23, cut to 5 us, stopped
+   at 2.2705 us with "timestep too small" and trouble at the plate contact pc1 when run
+   without the sequencer's Icarus image beside it, so its outputs stayed at their reset
+   levels. The same deck with the sequencer ran through. Its waveforms name the event.
+   hall_drv's power-on signal falls from 3.3 V to 0 within 1 ns at 2.274 us and the ready
+   signal rises at 2.279 us, while every matrix switch is still open and the four plate
+   contacts float together at 0.540 V on their wiring and junction capacitance, with no DC
+   path. The matrix then closes from 2.35 us. The stop is Newton's on a floating node
+   through a fast edge. The circuit works through it (the plate is driven once the matrix
+   closes), so no circuit change was made and the retry with 1 aF on every node stays, as
+   ``transient_retries`` in the pending list says.

@@ -25,7 +25,14 @@ module hall_model #(
     real temp_c;
     real plate_gain;
     real tc_hall;
+    real magnet_ppm;
+    int  imode;
     real bias [4];
+    real hall_factor [4];
+    real vset;
+    real rs;
+    real a0_loop;
+    real plate_r [4];
     real ref_v;
     real gain [32];
     real curve_in [CURVE_MAX];
@@ -66,10 +73,28 @@ module hall_model #(
         return (phase == 0 || phase == 3) ? -1.0 : 1.0;
     endfunction
 
+    // the magnet's remanence falls with temperature, so the field at the plate does too
+    function automatic real field_at_plate(input real field);
+        return field * (1.0 + magnet_ppm * 1e-6 * (temp_c - 25.0));
+    endfunction
+
+    // voltage mode holds the driven contacts at the bias of the block run. current mode
+    // forces v_set over r_s through the plate, less a0's loop error, so the bias is that
+    // current times the plate's own resistance, which follows 1/mu
+    function automatic real plate_bias(input int phase);
+        real current;
+        if (!imode) return bias[phase];
+        current = vset * a0_loop / rs;
+        return current * plate_r[phase];
+    endfunction
+
+    // hall_factor is the open sense pair's hall voltage against the nominal one for the
+    // same bias, as the block run measured it with the matrix in place
     function automatic real sense(input int phase, input real field);
-        real hall, offset;
-        hall = SENSITIVITY * field * bias[phase] * plate_gain * mobility();
-        offset = bias[phase] * IMBALANCE / (2.0 * (2.0 + IMBALANCE));
+        real hall, offset, drive;
+        drive = plate_bias(phase);
+        hall = SENSITIVITY * hall_factor[phase] * field_at_plate(field) * drive * plate_gain * mobility();
+        offset = drive * IMBALANCE / (2.0 * (2.0 + IMBALANCE));
         return hall_sign(phase) * hall + offset_sign(phase) * offset;
     endfunction
 
@@ -113,6 +138,16 @@ module hall_model #(
 
         loaded = 0;
         curve_points = 0;
+        imode = -1;
+        magnet_ppm = 0.0;
+        vset = 0.0;
+        rs = 0.0;
+        a0_loop = 0.0;
+        for (int p = 0; p < 4; p++) begin
+            bias[p] = 0.0;
+            hall_factor[p] = 0.0;
+            plate_r[p] = 0.0;
+        end
         foreach (gain[code]) gain[code] = 0.0;
         if (!$value$plusargs("model_params=%s", path)) $fatal(1, "no +model_params=FILE");
         fd = $fopen(path, "r");
@@ -123,10 +158,14 @@ module hall_model #(
             if (name == "temp_c") temp_c = value;
             else if (name == "plate_gain") plate_gain = value;
             else if (name == "tc_hall") tc_hall = value;
-            else if (name == "bias0") bias[0] = value;
-            else if (name == "bias1") bias[1] = value;
-            else if (name == "bias2") bias[2] = value;
-            else if (name == "bias3") bias[3] = value;
+            else if (name == "magnet_ppm") magnet_ppm = value;
+            else if (name == "imode") imode = int'(value);
+            else if (name == "vset") vset = value;
+            else if (name == "rs") rs = value;
+            else if (name == "a0_loop") a0_loop = value;
+            else if ($sscanf(name, "bias%d", code) == 1 && code >= 0 && code < 4) bias[code] = value;
+            else if ($sscanf(name, "hall_factor%d", code) == 1 && code >= 0 && code < 4) hall_factor[code] = value;
+            else if ($sscanf(name, "plate_r%d", code) == 1 && code >= 0 && code < 4) plate_r[code] = value;
             else if (name == "ref") ref_v = value;
             else if (name == "tau_va") tau_va = value;
             else if (name == "avg_gain") avg_gain = value;
@@ -149,7 +188,14 @@ module hall_model #(
             if (!(curve_in[i] > curve_in[i - 1])) $fatal(1, "%s: curve_in not rising at point %0d", path, i);
         if (!(tau_va > 0.0) || !(avg_gain > 0.0) || !(ref_v > 0.0) || !(plate_gain > 0.0))
             $fatal(1, "%s: tau_va, avg_gain, ref or plate_gain missing", path);
-        for (int p = 0; p < 4; p++) if (!(bias[p] > 0.0)) $fatal(1, "%s: bias%0d missing", path, p);
+        if (imode != 0 && imode != 1) $fatal(1, "%s: imode must be 0 or 1", path);
+        for (int p = 0; p < 4; p++) begin
+            if (!(hall_factor[p] > 0.0)) $fatal(1, "%s: hall_factor%0d missing", path, p);
+            if (imode == 0 && !(bias[p] > 0.0)) $fatal(1, "%s: bias%0d missing", path, p);
+            if (imode == 1 && !(plate_r[p] > 0.0)) $fatal(1, "%s: plate_r%0d missing", path, p);
+        end
+        if (imode == 1 && !(vset > 0.0 && rs > 0.0 && a0_loop > 0.0))
+            $fatal(1, "%s: vset, rs or a0_loop missing in current mode", path);
 
         va_start = ref_v;
         va_target = ref_v;

@@ -1,13 +1,12 @@
 `timescale 1ns / 1ps
 
 // the sequencer and the model, one frame a field value. the field sweeps -15 to
-// +15 mT in steps of 1 mT at every trim code, and each frame's held output is
-// printed as "point CODE FIELD_MT OUT_MINUS_OUTREF"
+// +15 mT in steps of 1 mT at every trim code unless +field_limit and +field_step say
+// otherwise, and each frame's held output is printed as "point CODE FIELD_MT OUT_MINUS_OUTREF"
 module hall_model_tb;
 
     localparam real PERIOD = 10_000.0;
     localparam real READ_IN_HOLD = 14_800.0;   // 4.8 us into phase 1 of the next frame
-    localparam int  FIELD_MAX = 15;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -42,9 +41,12 @@ module hall_model_tb;
     end
 
     initial begin
-        int code_first, code_last, last_code, last_field;
+        int code_first, code_last, last_code, last_field, field_limit, field_step;
         if (!$value$plusargs("code_first=%d", code_first)) code_first = 0;
         if (!$value$plusargs("code_last=%d", code_last)) code_last = 31;
+        if (!$value$plusargs("field_limit=%d", field_limit)) field_limit = 15;
+        if (!$value$plusargs("field_step=%d", field_step)) field_step = 1;
+        if (field_step < 1) $fatal(1, "field_step must be at least 1");
 
         // reset sets ph[0], which then stays high through the first running phase 0.
         // each field is set at the start of its frame, and the frame before is read
@@ -52,7 +54,7 @@ module hall_model_tb;
         @(posedge ph[0]);
         last_code = -1;
         for (int code = code_first; code <= code_last + 1; code++) begin
-            for (int field = -FIELD_MAX; field <= FIELD_MAX; field++) begin
+            for (int field = -field_limit; field <= field_limit; field += field_step) begin
                 if (code <= code_last) begin
                     trim = code[4:0];
                     field_mt = field;

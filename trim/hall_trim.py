@@ -33,6 +33,13 @@ def model_sensitivities(points, field_mt=FIELD_MT):
         raise TrimError(f"the model gave no output at {missing.args[0]} mT") from None
 
 
+def model_error_pct(model_sens, transistor_sens):
+    """The model's slope against the transistors' at the same code, in percent."""
+    if not model_sens > 0 or not transistor_sens > 0:
+        raise TrimError(f"sensitivities {model_sens:g} and {transistor_sens:g} must both be positive")
+    return abs(model_sens / transistor_sens - 1) * 100
+
+
 def nearest_code(measured):
     # a tie goes to the smaller move from the nominal code, so the order of entry never matters
     if not measured:
@@ -117,6 +124,7 @@ def main():
 
     print(f"sens_mv_per_mt = {sens:.5f}")
     print(f"code = {code}")
+    print(f"model_error_pct = {model_error_pct(model[code], sens):.4f}")
     return 0
 
 

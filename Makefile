@@ -58,6 +58,10 @@ seq-bench: plate seq
 clean:
 	rm -rf build
 
-.PHONY: crossings
+.PHONY: crossings tccorners
 crossings: all
 	scripts/crossings.sh
+
+# the current-bias mode on transistors at every corner and temperature, outside CI
+tccorners: all
+	signoff sim bench/tccorners.toml tcspin_all --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4 --out build/tccorners

@@ -14,7 +14,7 @@ PLATE_OSDI = ROOT / "build" / "plate" / "hall_plate.osdi"
 SEQUENCER_VVP = ROOT / "build" / "seq" / "hall_seq.vvp"
 
 INSTANCE = ("xfe vdd 0 vddd vref clk rst_n trim0 trim1 trim2 trim3 trim4 c1 c2 c3 c4 "
-            "out outref valid hall_frontend_rtl")
+            "out outref valid imode tc0 tc1 tc2 tc3 tc4 tc5 rs0 rs1 hall_frontend_rtl")
 # xtrtol is the truncation-error factor once XSPICE devices are in the deck. 12 in place
 # of 7 saves a tenth of a run and moved the held output by 0.02 % at +10 mT at tt
 SOLVER = "method=gear reltol=1e-4"
@@ -64,15 +64,18 @@ def circuit(folder, header, netlist):
     return [Path(header), Path(netlist), TOP, local, WRAPPER]
 
 
-def run_params(trim_code=16, plate_gain=1.0):
-    """Parameters of the fixture for a whole-circuit run from power-up."""
+def run_params(trim_code=16, plate_gain=1.0, imode=0, tc_code=10, rs_code=1, tc_hall=None):
+    """Parameters of the fixture for a whole-circuit run from power-up, in voltage mode unless imode is 1."""
     # the crossing corners turn the plate's hall coefficient on through a corner
     # parameter, which a command bench receives in its environment
-    tc_hall = os.environ.get("SIGNOFF_TC_HALL", "0")
+    if tc_hall is None:
+        tc_hall = os.environ.get("SIGNOFF_TC_HALL", "0")
+    tc_hall = str(tc_hall)
     if tc_hall not in ("0", "1"):
         raise RunError(f"SIGNOFF_TC_HALL is {tc_hall!r}, expected 0 or 1")
     return [f".param trim_code={trim_code} plate_gain={plate_gain:g} supply_start=0 run=1",
-            f".param ripple=0 sense=0 t_ripple=1 t_sense=1 tc_hall={tc_hall}"]
+            f".param ripple=0 sense=0 t_ripple=1 t_sense=1 tc_hall={tc_hall}",
+            f".param imode={imode} tc_code={tc_code} rs_code={rs_code}"]
 
 
 def read_time(frame):

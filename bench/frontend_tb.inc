@@ -8,6 +8,14 @@
 .param bit2={floor(trim_code/4)-2*floor(trim_code/8)}
 .param bit3={floor(trim_code/8)-2*floor(trim_code/16)}
 .param bit4={floor(trim_code/16)-2*floor(trim_code/32)}
+.param tcbit0={floor(tc_code/1)-2*floor(tc_code/2)}
+.param tcbit1={floor(tc_code/2)-2*floor(tc_code/4)}
+.param tcbit2={floor(tc_code/4)-2*floor(tc_code/8)}
+.param tcbit3={floor(tc_code/8)-2*floor(tc_code/16)}
+.param tcbit4={floor(tc_code/16)-2*floor(tc_code/32)}
+.param tcbit5={floor(tc_code/32)-2*floor(tc_code/64)}
+.param rsbit0={floor(rs_code/1)-2*floor(rs_code/2)}
+.param rsbit1={floor(rs_code/2)-2*floor(rs_code/4)}
 
 * supplies and reference
 vdd vdd_dc 0 dc {vdd} pwl(0 {vdd*supply_start} 2u {vdd})
@@ -27,6 +35,17 @@ vt1 trim1 0 {vdd*bit1}
 vt2 trim2 0 {vdd*bit2}
 vt3 trim3 0 {vdd*bit3}
 vt4 trim4 0 {vdd*bit4}
+
+* static mode, tc and rs pins
+vim imode 0 {vdd*imode}
+vtc0 tc0 0 {vdd*tcbit0}
+vtc1 tc1 0 {vdd*tcbit1}
+vtc2 tc2 0 {vdd*tcbit2}
+vtc3 tc3 0 {vdd*tcbit3}
+vtc4 tc4 0 {vdd*tcbit4}
+vtc5 tc5 0 {vdd*tcbit5}
+vrs0 rs0 0 {vdd*rsbit0}
+vrs1 rs1 0 {vdd*rsbit1}
 
 * plate, 1 V on b is 1 mT
 .model plate_model hall_plate tc_res=1 tc_hall={tc_hall} noise=0 plate_gain={plate_gain}

@@ -73,7 +73,7 @@ vdd vdd 0 dc {{vdd}}
 vref vref 0 dc 2.0
 iib6 vdd ib6 dc 10u
 iib vdd iamp dc 10u
-xref vdd 0 vref ref ib6 hall_refbuf
+xref vdd 0 vref ref ib6 vq hall_refbuf
 
 * trim pins, set by the control section. code 16 to start
 vt0 t0 0 dc 0
@@ -168,7 +168,7 @@ vdd vdd 0 {{vdd}}
 vref vref 0 dc 2.0
 iib6 vdd ib6 dc 10u
 iib vdd ib dc 10u
-xref vdd 0 vref ref ib6 hall_refbuf
+xref vdd 0 vref ref ib6 vq hall_refbuf
 
 * va against ref: frame 0 at +{signal:g} V and frame 1 at -{signal:g} V of demodulated
 * signal, each phase with the plate offset's {offset:g} V

@@ -1,6 +1,7 @@
 noise: input-referred amplifier noise at 100 kHz in the held reset phase, plate noiseless
 .param trim_code=16 plate_gain=1.0 supply_start=0 run=0
 .param ripple=0 sense=0 t_ripple=1 t_sense=1 tc_hall=0
+.param imode=0 tc_code=10 rs_code=1
 * averager sampling and hold capacitors, as drawn in hall_avg
 .param c_sample=2p c_hold=2p
 .include ../cells/hall_frontend.spice
@@ -46,11 +47,14 @@ versn2 rsn2 0 0
 versn3 rsn3 0 0
 veaz az 0 {vdd}
 veth th 0 {vdd}
+veim im 0 0
+vevld vld 0 0
 
 * the analog part of the core, with its wiring
 xana vdd 0 vref trim0 trim1 trim2 trim3 trim4 c1 c2 c3 c4 out outref bh bhs inp inn va
 + ebh1 ebh2 ebh3 ebh4 ebl1 ebl2 ebl3 ebl4 esa esb lva0 lva1 lva2 lva3 lref0 lref1 lref2 lref3
-+ rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3 az th hall_frontend_analog
++ rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3 az th im vld tc0 tc1 tc2 tc3 tc4 tc5 rs0 rs1
++ hall_frontend_analog
 
 .control
 * a failed operating point must void the run instead of falling back to a transient

@@ -1,9 +1,11 @@
 psrr: supply rejection at 1 MHz in the reset state, by lock-in on a transient
 .param trim_code=16 plate_gain=1.0 supply_start=0 run=0
 .param ripple=10m sense=0.2m t_ripple=40u t_sense=70u tc_hall=0
+.param imode=0 tc_code=10 rs_code=1
 .include ../cells/hall_frontend.spice
 .include frontend_tb.inc
-xfe vdd 0 vddd vref clk rst_n trim0 trim1 trim2 trim3 trim4 c1 c2 c3 c4 out outref valid hall_frontend
+xfe vdd 0 vddd vref clk rst_n trim0 trim1 trim2 trim3 trim4 c1 c2 c3 c4 out outref valid
++ imode tc0 tc1 tc2 tc3 tc4 tc5 rs0 rs1 hall_frontend
 vb b 0 0
 .options method=gear reltol=1e-4
 

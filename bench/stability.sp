@@ -26,10 +26,10 @@ vddd vddd 0 {vddd}
 optran 1 1 1 1f 1f 0
 op
 
-* matrix enables of both a0 loops within 10 % of a rail
+* matrix enables of every a0 loop within 10 % of a rail
 let rail = v(vdd)
 let off_rail = 0
-foreach enable a0_ebh1 a0_ebh2 a0_ebh3 a0_ebh4 a0_ebl1 a0_ebl2 a0_ebl3 a0_ebl4 a0_esa a0_esb a0open_ebh1 a0open_ebh2 a0open_ebh3 a0open_ebh4 a0open_ebl1 a0open_ebl2 a0open_ebl3 a0open_ebl4 a0open_esa a0open_esb
+foreach enable a0_ebh1 a0_ebh2 a0_ebh3 a0_ebh4 a0_ebl1 a0_ebl2 a0_ebl3 a0_ebl4 a0_esa a0_esb a0open_ebh1 a0open_ebh2 a0open_ebh3 a0open_ebh4 a0open_ebl1 a0open_ebl2 a0open_ebl3 a0open_ebl4 a0open_esa a0open_esb a0cm_ebh1 a0cm_ebh2 a0cm_ebh3 a0cm_ebh4 a0cm_ebl1 a0cm_ebl2 a0cm_ebl3 a0cm_ebl4 a0cm_esa a0cm_esb a0cmhot_ebh1 a0cmhot_ebh2 a0cmhot_ebh3 a0cmhot_ebh4 a0cmhot_ebl1 a0cmhot_ebl2 a0cmhot_ebl3 a0cmhot_ebl4 a0cmhot_esa a0cmhot_esb
   let level = v($enable) / rail
   if (level gt 0.1) & (level lt 0.9)
     let off_rail = off_rail + 1
@@ -46,7 +46,7 @@ alterparam tian_i = 1
 reset
 ac dec 20 10 1g
 let pm_min = 360
-foreach loop a0 a0open a6 a6sink a1 a2 a3 a4rst a4xfer a4hold a5
+foreach loop a0 a0open a0cm a0cmhot a6 a6sink a1 a2 a3 a4rst a4xfer a4hold a5 a4rst2 a4xfer2 a4hold2
   let tv = -ac1.v(tx_$loop)/ac1.v(ty_$loop)
   let ti = -ac2.i(vtian_$loop)/(ac2.i(vtian_$loop)+1)
   let t = (tv*ti-1)/(tv+ti+2)

@@ -74,7 +74,7 @@ xwz z vss cparasitic c=10f
 .ends hall_avg_a5
 
 .subckt hall_avg VDD VSS VA REF OUT IB LVA0 LVA1 LVA2 LVA3 LREF0 LREF1 LREF2 LREF3
-+ RREF0 RREF1 RREF2 RREF3 RSN0 RSN1 RSN2 RSN3 AZ TH
++ RREF0 RREF1 RREF2 RREF3 RSN0 RSN1 RSN2 RSN3 AZ TH IM
 
 xbias VDD VSS IB pb pb5 hall_avg_bias
 xrefs REF refs VSS hall_avg_refs
@@ -98,6 +98,7 @@ xi14 RSN2 rsn2b VDD VSS hall_avg_inv
 xi15 RSN3 rsn3b VDD VSS hall_avg_inv
 xi16 AZ azb VDD VSS hall_avg_inv
 xi17 TH thb VDD VSS hall_avg_inv
+xi18 IM imb VDD VSS hall_avg_inv
 
 * sampling capacitors, bottom plate on the va side
 xcs0 r0 l0 cap_cmim w=36.5u l=36.5u                          ; 2 pF
@@ -129,8 +130,15 @@ xrsn3 sn r3 RSN3 rsn3b VDD VSS hall_avg_tg
 xa4 VDD VSS REF sn a4o pb hall_avg_a4
 xcf0 sn fb cap_cmim w=36.5u l=36.5u
 xcf1 sn fb cap_cmim w=36.5u l=36.5u
-xcf2 sn fb cap_cmim w=36.5u l=36.5u
-xcf3 sn fb cap_cmim w=36.5u l=36.5u
+xcf2 sn fx cap_cmim w=36.5u l=36.5u
+xcf3 sn fx cap_cmim w=36.5u l=36.5u
+
+* current mode halves c_f for a charge gain of 2
+* the static switches sit on the bottom plates, away from sn. the free plates go to REF,
+* not refs, because sn follows REF through a4 in reset and in transfer, so these units
+* keep their charge whatever REF or refs do.
+xfmode fb fx imb IM VDD VSS hall_avg_tg wn=1u wp=2u
+xfpark REF fx IM imb VDD VSS hall_avg_tg wn=1u wp=2u
 
 * reset: a4 follows sn while c_f stores its offset against ref
 xaz a4o sn AZ azb VDD VSS hall_avg_tg wn=2u wp=4u
@@ -153,7 +161,8 @@ xpr1 r1 VSS cparasitic c=20f
 xpr2 r2 VSS cparasitic c=20f
 xpr3 r3 VSS cparasitic c=20f
 xpsn sn VSS cparasitic c=50f                                 ; summing node
-xpfb fb VSS cparasitic c=100f                                ; c_f bottom plates
+xpfb fb VSS cparasitic c=70f                                 ; two c_f bottom plates and three switches
+xpfx fx VSS cparasitic c=30f                                 ; the other two and the mode switches
 xpa4 a4o VSS cparasitic c=50f
 xphd hold VSS cparasitic c=20f
 xppb pb VSS cparasitic c=30f                                 ; bias line to a4
@@ -176,4 +185,5 @@ xprs2 rsn2b VSS cparasitic c=5f
 xprs3 rsn3b VSS cparasitic c=5f
 xpaz azb VSS cparasitic c=10f                                ; three switches
 xpth thb VSS cparasitic c=5f
+xpim imb VSS cparasitic c=10f                                ; two switches
 .ends hall_avg

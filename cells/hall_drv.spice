@@ -45,6 +45,26 @@ xwa a vss cparasitic c=3f
 xwb b vss cparasitic c=3f
 .ends hall_drv_ls
 
+* vddd to vdd for slow signals, outputs straight from the latch. clr forces the input-low
+* state, since with vddd absent neither pull-down conducts and the latch settles at random
+.subckt hall_drv_lsclr in y yb clr vdd vddd vss
+xin inb in vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xip inb in vddd vddd sg13_hv_pmos w=2u l=0.45u ng=1
+xpa yb y vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1              ; weak, as in hall_drv_ls
+xpb y yb vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1
+xna yb in vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xnb y inb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xnc y clr vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xwinb inb vss cparasitic c=3f
+xwy y vss cparasitic c=3f
+xwyb yb vss cparasitic c=3f
+.ends hall_drv_lsclr
+
+.subckt hall_drv_tg a b en enb vdd vss
+xmn a en b vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmp a enb b vdd sg13_hv_pmos w=2u l=0.45u ng=1
+.ends hall_drv_tg
+
 * slow rise, fast fall. the starved first stage discharges a mim node, so the delay
 * tracks across corners and pulses shorter than it are swallowed.
 .subckt hall_drv_dly e out vdd vss wup=2u lup=0.45u wdn=0.5u ldn=40u
@@ -58,6 +78,7 @@ xwn n vss cparasitic c=2f
 
 .subckt hall_drv VDD VSS VDDD PH0 PH1 PH2 PH3 TRK XFER RINT SH BH1 BH2 BH3 BH4 BL1 BL2 BL3 BL4
 + SA SB LVA0 LVA1 LVA2 LVA3 LREF0 LREF1 LREF2 LREF3 RREF0 RREF1 RREF2 RREF3 RSN0 RSN1 RSN2 RSN3 AZ TH
++ RST_N VALID IMODE IM VLD
 
 * power-on pulse, por high until the starved pmos has charged the mim node
 xpor1 pn VSS VDD VDD sg13_hv_pmos w=0.5u l=40u ng=1
@@ -74,6 +95,17 @@ xvn2 vb por VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 xvb vb vok_b VDD VSS hall_drv_inv
 xrdy por vok_b r VDD VSS hall_drv_nor2
 xrdyb r rb VDD VSS hall_drv_inv
+
+* mode latch, open while reset is low or the driver holds
+xlsrst RST_N run reset rb VDD VDDD VSS hall_drv_lsclr
+xmin IMODE mx reset run VDD VSS hall_drv_tg
+xmx mx my VDD VSS hall_drv_inv
+xmy my IM VDD VSS hall_drv_inv
+xmfb IM mx run reset VDD VSS hall_drv_tg
+
+* valid, low until the driver releases
+xlsvld VALID valid_vdd valid_vdd_b rb VDD VDDD VSS hall_drv_lsclr
+xvld valid_vdd_b VLD VDD VSS hall_drv_inv
 
 * level shifters
 xls0 PH0 p0 p0b VDD VDDD VSS hall_drv_ls
@@ -240,6 +272,10 @@ xwpa pa VSS cparasitic c=3f
 xwpb pb VSS cparasitic c=3f
 xwva va VSS cparasitic c=3f
 xwvb vb VSS cparasitic c=3f
+xwrun run VSS cparasitic c=5f
+xwreset reset VSS cparasitic c=5f
+xwmx mx VSS cparasitic c=3f
+xwmy my VSS cparasitic c=3f
 xwtkb tkb VSS cparasitic c=3f
 xwxfb xfb VSS cparasitic c=3f
 xwrsb rsb VSS cparasitic c=3f

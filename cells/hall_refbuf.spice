@@ -1,5 +1,5 @@
-.subckt hall_refbuf VDD VSS VREF REF IB
-xdiv VREF mid VSS hall_refbuf_div
+.subckt hall_refbuf VDD VSS VREF REF IB VQ
+xdiv VREF mid VSS VQ hall_refbuf_ladder
 xamp VDD VSS mid REF REF IB hall_refbuf_amp
 xdec REF VSS hall_refbuf_dec
 
@@ -11,15 +11,20 @@ xwmid mid VSS cparasitic c=10f ; divider tap to the input pair, about 50 um
 * can break the unity feedback between OUT and INN with the real capacitor in place
 
 .subckt hall_refbuf_div VREF MID VSS
+xladder VREF MID VSS vq hall_refbuf_ladder
+.ends
+
+* the lowest tap (VQ, 0.5 V) sets hall_tcset's output, so it may carry gates only
+.subckt hall_refbuf_ladder VREF MID VSS VQ
 * four equal 100 kOhm units, one above MID and three below
 xr1 VREF MID VSS rppd w=0.5u l=48u b=3 ; unit
 xr2 MID m2 VSS rppd w=0.5u l=48u b=3 ; unit
-xr3 m2 m3 VSS rppd w=0.5u l=48u b=3 ; unit
-xr4 m3 VSS VSS rppd w=0.5u l=48u b=3 ; unit
+xr3 m2 VQ VSS rppd w=0.5u l=48u b=3 ; unit
+xr4 VQ VSS VSS rppd w=0.5u l=48u b=3 ; unit
 
 * wire loads
 xwm2 m2 VSS cparasitic c=5f ; unit to unit
-xwm3 m3 VSS cparasitic c=5f ; unit to unit
+xwm3 VQ VSS cparasitic c=5f ; unit to unit
 .ends
 
 * a6 is a current-mirror ota whose one high-impedance node is REF, so the decoupling

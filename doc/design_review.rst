@@ -360,3 +360,183 @@ Findings C1 to C5 concern CI's cost and the reading of the held output.
        from the bench linearity, which is the model bench without its whole-circuit frame,
        so it reruns block runs and the model at one corner (46 CPU-seconds).
      - the [[fault]] entry on nonlinearity_typical and CI's CPU-minutes
+
+Review of the model landing
+---------------------------
+
+The front end was run as CI runs it on a clean clone of b838b49, with every row met and the
+four planted faults caught. The model was read against its equations and the trim and model
+benches' logs were compared.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - The model's slope at +-10 mT sat 0.24 % below the transistors' at every trim code, so
+       the trim on the model chose code 23 at plate_gain 0.95 where 22 is nearest.
+     - weakens the trim's margin
+     - The plate with its 1 % arm and the matrix on its sense pair gives 1.0025 times the
+       nominal hall voltage for its bias. The model's bias run now measures that factor in
+       each phase and the model applies it (design notes). The trim bench gave 0.0006,
+       0.0099 and 0.0198 % at plate_gain 0.95, 1.0 and 1.05, and chose code 22 at 0.95.
+     - trim_model_error at tt, plate_gain 0.95, 1.0 and 1.05
+   * - M2
+     - REF moves by 0.4 to 2.8 mV at every clock edge, and OUT - OUTREF leaves its held
+       value by up to 2.3 mV for 0.2 to 2.1 us after an edge.
+     - weakens the output
+     - Planned with the drawing of the averager: separate followers of the one divider
+       for the in-amp's REF and for the averager and OUTREF, or A6's output impedance cut
+       at the edge rate.
+     - planned, listed in ``signoff/pending`` (ref_edge_bounce)
+   * - M3
+     - Every whole-circuit run carries a locked row, so the current-bias mode has about
+       20 CPU-minutes.
+     - breaks the CI budget
+     - Two whole-circuit runs at tt (tcspin), the corners on the model (tcmodel), and the
+       transistors at every corner and temperature in ``make tccorners``, recorded.
+     - CPU-minutes of ``.ci/run`` in the README
+   * - M4
+     - Whole-circuit runs stop on their time step at 2.26 us, right after the supply ramp,
+       with trouble at the plate.
+     - a listed workaround
+     - One attempt on a 5 us deck of the trim run at plate_gain 0.95 and code 23. It stopped
+       at 2.27 us at pc1 without the sequencer's image, and ran through with it. The event
+       is hall_drv's power-on release (1 ns edge at 2.274 us) while all four plate contacts
+       float at 0.54 V. The stop is Newton's on a floating node and the circuit is sound,
+       so the retry with 1 aF stays (design notes).
+     - transient_retries in ``signoff/pending``
+
+Review of the current-bias mode
+-------------------------------
+
+The current-bias mode went through five rounds of review of its plan against the
+specification and the architecture as built, each reviewer reporting only faults shown with
+a failing case. T1 to T20 are the findings, with the fix that the built design carries.
+Every locked row stays judged in voltage mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - A voltage bias with a first-order TC leaves about -6 % at both ends, since 1/mu is
+       not linear in T, and needs 3.27 V across the plate at 125 C.
+     - misses the mode's row
+     - Current bias: the arms' 1/mu and the hall term's mu cancel. The TC trim spans -250 to
+       +1325 ppm/K of plate current in 25 ppm/K steps.
+     - tcspin sens_hot_pct, tcmodel sens_tc_model_pct
+   * - T2
+     - A second-order code needs a trim at -40 C, and rested on a model allowed 2 % of error.
+     - cannot be verified
+     - No second-order code. The model's TC is held to the transistors'.
+     - tcspin model_tc_error_pct
+   * - T3
+     - Gain TC in the in-amp with a hotter bias put 0.94 V on VA at 125 C.
+     - misses VA's span
+     - The in-amp stays at 100, and the mode's extra gain is the averager's charge gain of 2.
+     - tcspin va_span_v
+   * - T4
+     - A 2.6 V bias with rsil in R2 had 0.9 % of reach at the hot end.
+     - misses the mode's row
+     - No reach limit: the plate voltage follows its own resistance.
+     - tcset bh_headroom_v
+   * - T5
+     - The PTAT and ZTC parts' 25 C null moved with the rppd corners by 6 % of V_set at
+       the top code.
+     - misses sens_25c
+     - The code adds or takes away PTAT about V_set's 25 C value, and the gain code is
+       picked again after the TC code.
+     - tcset plate_spread_25c_pct and tc_ppm per code; trim order in ``trim/hall_tctrim.py``
+   * - T6
+     - A 100 Ohm R_S at 0.4 mA put BH at 2.95 V at 3.0 V and 125 C.
+     - blocks the mode hot
+     - About 0.245 mA through about 815 Ohm, with the RS selection.
+     - tcset bh_headroom_v at every corner
+   * - T7
+     - 40 mV across 100 Ohm gave a loop gain of 50 to 100 and 14 us of settling.
+     - misses the mode's row
+     - 200 mV across R_S, a second input with its own gain stage (DC loop gain 65 to 74 dB
+       at the hot feedback factor) and a Miller capacitor chosen by the mode.
+     - stability a0cm and a0cmhot, tcset
+   * - T8
+     - Codes picked on a model allowed 2 % of error are eight TC codes off at 125 C.
+     - cannot be verified
+     - The model's hot ratio against the transistors' within 0.1 % at tt, the other corners
+       recorded.
+     - tcspin model_tc_error_pct; ``make tccorners``
+   * - T9
+     - A V_set filter below 1 kHz was at 47 % when VALID rose.
+     - misses sens_25c
+     - The filter resistor is bypassed until VALID rises.
+     - tcset vset_error_pct
+   * - T10
+     - C_F = 3.2 C_S is no whole number of units, and R_S's +-10 % left the mode untrimmable.
+     - misses sens_25c
+     - A charge gain of 2 from two of C_F's four units, and the RS selection.
+     - tcspin sens_25c_mv_per_mt; ``bench/blocks/avg_current_tt.sp``
+   * - T11
+     - The TC code set against S(25 C) taken at another code left up to 1.2 % at the top
+       code.
+     - misses the mode's row
+     - Two candidate codes are run at 25 and 125 C and their ratios interpolated.
+     - tcmodel; ``tests/test_tctrim.py``
+   * - T12
+     - +1000 ppm/K at 0.3125 mA put BH at 2.58 to 2.62 V against 2.60 V.
+     - blocks the mode hot
+     - 0.245 mA, so the top code leaves BH near 2.2 V at the trimmed RS code.
+     - tcset bh_headroom_v
+   * - T13
+     - The feedback factor is 1/4.6 cold, so a loop set for 60 degrees hot keeps 41 to 52
+       degrees at -40 C.
+     - misses phase_margin
+     - The current-mode Miller capacitor is sized at the cold factor.
+     - stability a0cm, part of phase_margin
+   * - T14
+     - A strong-inversion constant-gm current goes as T^1.5 and leaves 0.69 % at -40 C.
+     - misses the mode's row
+     - A true PTAT current from a weak-inversion pair across rppd.
+     - tcset tc_ppm per code and tc_cold_code10_ppm
+   * - T15
+     - TC was defined both by the plate current and by V_set, 170 ppm/K apart.
+     - misleads the trim
+     - Defined once, by the plate current.
+     - tcset tc_ppm per code (plate current)
+   * - T16
+     - Cutting the mismatch seeds' runs removes the chain gain that the offset is referred to.
+     - breaks the CI budget
+     - No locked run is cut. The mode gets two whole-circuit runs at tt and block runs.
+     - CPU-minutes of ``.ci/run`` in the README
+   * - T17
+     - R_S's tc2 left by a linear V_set gives -0.43 % at -40 C after a trim to S(125 C) =
+       S(25 C).
+     - misses the mode's row
+     - The trim aims S(125 C)/S(25 C) at 0.9974, which splits it between the two ends.
+     - tcmodel; ``make tccorners`` at -40 C
+   * - T18
+     - A 0.3 % model check lets the model's code lie 1.1 codes from the transistors' best.
+     - misses the mode's row
+     - model_tc_error_pct at most 0.1 % at tt.
+     - tcspin model_tc_error_pct
+   * - T19
+     - An RS code chosen from the plate current leaves up to 3.6 %, and the gain code then
+       needs -9.9 %.
+     - misses sens_25c
+     - RS is chosen from the sensitivity at gain code 16.
+     - ``tests/test_tctrim.py`` (plates and R_S at both ends); tcspin sens_25c_mv_per_mt
+   * - T20
+     - The fixture releases reset 1 us after its 2 us ramp, and a filtered V_set was 18 %
+       short at frame 0's read.
+     - misses sens_25c
+     - Filter bypassed until VALID, V_set from VREF's one divider.
+     - tcset vset_error_pct

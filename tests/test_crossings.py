@@ -31,8 +31,14 @@ def test_hall_coefficient_only_on_the_plate_corners():
                if corner["name"] in with_hall)
 
 
+# decks that step the temperature themselves, across the mode's -40 to 125 C
+TEMPERATURE_STEPPED = {"bias_biasbuf_cm_dc"}
+
+
 @pytest.mark.parametrize("deck", block_decks(), ids=lambda deck: deck.stem)
 def test_block_bench_takes_its_corner_from_the_header(deck):
     text = deck.read_text().lower()
-    assert not re.search(r"^\s*\.(temp|lib)\b|\btemp\s*=", text, flags=re.MULTILINE)
-    assert re.search(r"^vdd\s+\S+\s+0\s+(dc\s+)?\{vdd\}", text, flags=re.MULTILINE)
+    assert not re.search(r"^\s*\.(temp|lib)\b", text, flags=re.MULTILINE)
+    if deck.stem not in TEMPERATURE_STEPPED:
+        assert not re.search(r"\btemp\s*=", text, flags=re.MULTILINE)
+    assert re.search(r"^vdd\s+\S+\s+0\s+(dc\s+)?(\{vdd\}|pwl\(.*\{vdd\})", text, flags=re.MULTILINE)

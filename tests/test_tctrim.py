@@ -149,8 +149,20 @@ def test_trim_finds_the_known_codes(drift_ppm):
     assert abs(ratio - RATIO_TARGET) <= 0.00125 + 1e-9
 
 
-def test_trim_with_a_magnet_lands_near_code_58():
-    assert hall_tctrim.trim(Plant(drift_ppm=-1200.0))["tc"] in (57, 58)
+def test_ratio_target_known_answers():
+    assert hall_tctrim.ratio_target() == pytest.approx(0.9974, abs=1e-12)
+    assert hall_tctrim.ratio_target(-1200.0) == pytest.approx(1 - 6500 * 1.84e-6, abs=1e-12)
+    assert hall_tctrim.ratio_target(1200.0) == hall_tctrim.ratio_target(-1200.0)
+
+
+def test_trim_with_a_magnet_aims_lower():
+    # a linear -1200 ppm/K drift needs code 58 at the plate's aim, and the magnet's aim
+    # of 0.98804 takes 0.0094 more off the hot ratio: about 4 codes less
+    plain = hall_tctrim.trim(Plant(drift_ppm=-1200.0))
+    magnet = hall_tctrim.trim(Plant(drift_ppm=-1200.0), magnet_ppm=-1200.0)
+    assert plain["tc"] in (57, 58)
+    assert magnet["tc"] == round(((magnet["target"] - 1) * 1e4 + 250 + 1200) / 25)
+    assert magnet["tc"] < plain["tc"]
 
 
 def test_trim_takes_each_ratio_at_its_own_code():

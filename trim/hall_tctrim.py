@@ -21,9 +21,20 @@ ROOM_C = 25.0
 HOT_C = 125.0
 COLD_C = -40.0
 
-# r_s's tc2 leaves a bow that a linear v_set can't follow. aiming the hot ratio a little
-# low splits it between the two ends, -0.26 % at each instead of -0.43 % at -40 c
-RATIO_TARGET = 0.9974
+# r_s's tc2 leaves a bow that a linear v_set can't follow, and a magnet adds its own,
+# about its coefficient squared. aiming the hot ratio low by 6500 times the bow's
+# coefficient puts equal errors at -40 and 125 c: -0.26 % at each for the bench plate
+RS_TC2 = 0.4e-6
+SPLIT = 6500.0
+
+
+def ratio_target(magnet_ppm=0.0):
+    """S(125 C) / S(25 C) that splits the remaining bow between the two ends."""
+    bow = -(RS_TC2 + (magnet_ppm * 1e-6) ** 2)
+    return 1 + SPLIT * bow
+
+
+RATIO_TARGET = ratio_target()
 
 
 def positive(value):
@@ -51,19 +62,19 @@ def hot_ratio(sens_room, sens_hot):
     return sens_hot / sens_room
 
 
-def second_candidate(code, ratio):
+def second_candidate(code, ratio, target=RATIO_TARGET):
     """The second tc code to run, where a step of 25 ppm/K over 100 K should land the ratio.
 
     It is never the first code, so the interpolation always has two points."""
     step = TC_STEP_PPM * 1e-6 * (HOT_C - ROOM_C)
-    guess = code + round((RATIO_TARGET - ratio) / step)
+    guess = code + round((target - ratio) / step)
     guess = min(max(guess, TC_CODES[0]), TC_CODES[-1])
     if guess == code:
         guess = code + 4 if code + 4 <= TC_CODES[-1] else code - 4
     return guess
 
 
-def tc_code(first, second):
+def tc_code(first, second, target=RATIO_TARGET):
     """The tc code where the hot ratio meets the target, from two (code, ratio) pairs."""
     (code_a, ratio_a), (code_b, ratio_b) = first, second
     if code_a == code_b:
@@ -75,7 +86,7 @@ def tc_code(first, second):
     if not slope > 0:
         raise TrimError(f"the hot ratio does not rise with the tc code ({ratio_a:.5f} at {code_a}, "
                         f"{ratio_b:.5f} at {code_b}): code or temperature swapped")
-    exact = code_a + (RATIO_TARGET - ratio_a) / slope
+    exact = code_a + (target - ratio_a) / slope
     code = int(math.floor(exact + 0.5))
     if not TC_CODES[0] <= code <= TC_CODES[-1]:
         raise TrimError(f"the target needs tc code {exact:.1f}, outside 0 to 63")
@@ -94,11 +105,14 @@ def sens_tc_pct(sens):
     return max(abs(value / sens[ROOM_C] - 1) * 100 for temp, value in sens.items() if temp != ROOM_C)
 
 
-def trim(evaluate):
+def trim(evaluate, magnet_ppm=0.0):
     """The trim order of the current mode, on whatever evaluate measures.
 
-    evaluate(temp_c, tc, rs, codes) returns {gain code: sensitivity in mV/mT}. Returns the
-    chosen rs, tc and gain codes with the two candidates' hot ratios."""
+    evaluate(temp_c, tc, rs, codes) returns {gain code: sensitivity in mV/mT}, and magnet_ppm
+    is the coefficient of the magnet that the sensor reads. Returns the chosen rs, tc and
+    gain codes with the two candidates' hot ratios."""
+    target = ratio_target(magnet_ppm)
+
     def at(temp, tc, rs, code):
         values = evaluate(temp, tc, rs, (code,))
         if code not in values:
@@ -111,10 +125,10 @@ def trim(evaluate):
 
     # two tc candidates, each with its own 25 c reading
     first = (TC_NOMINAL, hot_ratio(at(ROOM_C, TC_NOMINAL, rs, gain), at(HOT_C, TC_NOMINAL, rs, gain)))
-    code_b = second_candidate(*first)
+    code_b = second_candidate(*first, target)
     second = (code_b, hot_ratio(at(ROOM_C, code_b, rs, gain), at(HOT_C, code_b, rs, gain)))
-    tc = tc_code(first, second)
+    tc = tc_code(first, second, target)
 
     # the gain code again at the chosen tc
     gain = nearest_code(evaluate(ROOM_C, tc, rs, GAIN_CODES))
-    return {"rs": rs, "tc": tc, "gain": gain, "candidates": (first, second)}
+    return {"rs": rs, "tc": tc, "gain": gain, "candidates": (first, second), "target": target}

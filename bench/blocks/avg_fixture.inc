@@ -40,6 +40,12 @@ rrsn3 ersn3 rsn3 1k
 raz eaz az 1k
 rth eth th 1k
 
+* mode, static. a deck sets .param imode=1 after this include for current mode
+.param imode=0
+vim eim 0 {imode*vdd}
+rim eim im 1k
+cim im 0 50f
+
 xavg vdd 0 va ref out ib lva0 lva1 lva2 lva3 lref0 lref1 lref2 lref3
-+ rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3 az th hall_avg
++ rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3 az th im hall_avg
 cload out 0 5p

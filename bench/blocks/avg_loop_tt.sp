@@ -15,12 +15,15 @@ let tv_a4rst = -v(tx_a4rst)/v(ty_a4rst)
 let tv_a4xfer = -v(tx_a4xfer)/v(ty_a4xfer)
 let tv_a4hold = -v(tx_a4hold)/v(ty_a4hold)
 let tv_a5 = -v(tx_a5)/v(ty_a5)
+let tv_a4rst2 = -v(tx_a4rst2)/v(ty_a4rst2)
+let tv_a4xfer2 = -v(tx_a4xfer2)/v(ty_a4xfer2)
+let tv_a4hold2 = -v(tx_a4hold2)/v(ty_a4hold2)
 set first = $curplot
 alterparam tian_v=0
 alterparam tian_i=1
 reset
 ac dec 40 10 1g
-foreach loop a4rst a4xfer a4hold a5
+foreach loop a4rst a4xfer a4hold a5 a4rst2 a4xfer2 a4hold2
   let ti = -i(vtian_$loop)/(i(vtian_$loop)+1)
   let tv = {$first}.tv_$loop
   let t = (tv*ti - 1)/(tv + ti + 2)

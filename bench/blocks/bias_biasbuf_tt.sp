@@ -4,11 +4,14 @@ hall_biasbuf driving the plate through a phase change
 vdd vdd 0 {vdd}
 vref vref 0 dc 2.0
 iib vdd ib dc 10u
-xa0 vdd 0 vref bhs bh ib hall_biasbuf
+xa0 vdd 0 vref bhs bh ib 0 bls 0 hall_biasbuf
 
 * wiring
 cbh bh 0 2p
 cbhs bhs 0 2p
+
+* sense line in voltage mode, a tap of the shorted sense resistor
+rbls bls 0 2k
 
 * plate stand-in, four 4 kOhm arms, 4 kOhm between opposite contacts
 .model rplate r tnom=25 tc1=5.257e-3 tc2=8.685e-6

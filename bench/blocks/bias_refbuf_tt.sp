@@ -4,7 +4,7 @@ hall_refbuf output and load regulation
 vdd vdd 0 {vdd}
 vref vref 0 dc 2.0
 iib vdd ib dc 10u
-xa6 vdd 0 vref ref ib hall_refbuf
+xa6 vdd 0 vref ref ib vq hall_refbuf
 * hold capacitor and wiring beyond the cell's own decoupling
 cload ref 0 2.5p
 * load step, 10 uA out at 5 us, 10 uA in at 12 us

@@ -19,8 +19,17 @@ cwxfer xfer 0 20f
 cwrint rint 0 20f
 cwsh sh 0 20f
 
+* reset pin, valid and the mode pin
+rrst srst rst_n 1k
+crst rst_n 0 500f
+rvalid svalid valid 1k
+cwvalid valid 0 20f
+rimode simode imode 1k
+cimode imode 0 50f
+
 xdrv vdd 0 vddd ph0 ph1 ph2 ph3 trk xfer rint sh bh1 bh2 bh3 bh4 bl1 bl2 bl3 bl4 sa sb
-+ lva0 lva1 lva2 lva3 lref0 lref1 lref2 lref3 rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3 az th hall_drv
++ lva0 lva1 lva2 lva3 lref0 lref1 lref2 lref3 rref0 rref1 rref2 rref3 rsn0 rsn1 rsn2 rsn3 az th
++ rst_n valid imode im vld hall_drv
 
 * matrix cell and averager gate loads
 cbh1 bh1 0 10f
@@ -51,3 +60,7 @@ crsn2 rsn2 0 10f
 crsn3 rsn3 0 10f
 caz az 0 10f
 cth th 0 10f
+
+* im runs to hall_spin, hall_biasbuf and hall_avg, vld to hall_tcset
+cim im 0 160f
+cvld vld 0 60f

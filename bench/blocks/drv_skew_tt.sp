@@ -17,6 +17,9 @@ vxfer sxfer 0 pwl(0 0 {20u+rise_late} 0 {20u+rise_late+1n} {vddd} {30u-fall_firs
 vrint srint 0 pwl(0 {vddd} {20u-fall_first} {vddd} {20u-fall_first+1n} 0 {50u+rise_late} 0 {50u+rise_late+1n} {vddd})
 vsh ssh 0 pwl(0 {vddd} {10u-fall_first} {vddd} {10u-fall_first+1n} 0 {40u+rise_late} 0 {40u+rise_late+1n} {vddd} {50u-fall_first} {vddd} {50u-fall_first+1n} 0)
 vtrk strk 0 pwl(0 0 {15u+rise_late} 0 {15u+rise_late+1n} {vddd} {20u-fall_first} {vddd} {20u-fall_first+1n} 0 {25u+rise_late} 0 {25u+rise_late+1n} {vddd} {30u-fall_first} {vddd} {30u-fall_first+1n} 0 {35u+rise_late} 0 {35u+rise_late+1n} {vddd} {40u-fall_first} {vddd} {40u-fall_first+1n} 0 {45u+rise_late} 0 {45u+rise_late+1n} {vddd} {50u-fall_first} {vddd} {50u-fall_first+1n} 0)
+vrst srst 0 pwl(0 0 9u 0 9.001u {vddd})
+vvalid svalid 0 pwl(0 0 50u 0 50.001u {vddd})
+vimode simode 0 0
 .include drv_fixture.inc
 
 .control

@@ -15,6 +15,9 @@ vtrk strk 0 pulse(0 {vddd} 15u 1n 1n 4.999u 10u)
 vxfer sxfer 0 pwl(0 0 20u 0 20.001u {vddd} 30u {vddd} 30.001u 0)
 vrint srint 0 pwl(0 {vddd} 20u {vddd} 20.001u 0 50u 0 50.001u {vddd})
 vsh ssh 0 pwl(0 {vddd} 10u {vddd} 10.001u 0 40u 0 40.001u {vddd} 50u {vddd} 50.001u 0)
+vrst srst 0 pwl(0 0 9u 0 9.001u {vddd})
+vvalid svalid 0 pwl(0 0 50u 0 50.001u {vddd})
+vimode simode 0 0
 .include drv_fixture.inc
 
 .control

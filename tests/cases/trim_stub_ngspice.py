@@ -13,6 +13,7 @@ print("Circuit: " + title)
 if title.startswith("model: bias"):
     for phase in range(4):
         print(f"bias{phase} = 2.0")
+        print(f"hall_factor{phase} = 1.0")
     print("sense_cm = 1.0")
     sys.exit(0)
 if title.startswith("model: in-amp"):

@@ -463,3 +463,58 @@ Stop on the time step at 2.27 us
    through a fast edge. The circuit works through it (the plate is driven once the matrix
    closes), so no circuit change was made and the retry with 1 aF on every node stays, as
    ``transient_retries`` in the pending list says.
+
+Current-bias mode on transistors at every corner
+   ``make tccorners`` ran tcspin with ``--cold`` at the four sign-off corners, each at the
+   codes that the trim on the model chose at that corner (whole circuit, in-amp extracted,
+   every other block schematic, mobility law on). ss_cold and ss_hot share process, supply
+   and passives, so their runs are the same.
+
+   ======== ======= ====== ====== ======= ======= ======= ====== ========= ==========
+   corner   rs, tc  gain   S 25 C S -40 C S 125 C spread  VA     model hot transistor
+            code    code   mV/mT  mV/mT   mV/mT   %       span V ratio     hot ratio
+   ======== ======= ====== ====== ======= ======= ======= ====== ========= ==========
+   tt       2, 10   21     8.1537 8.1325  8.1183  0.435   0.465  0.99795   0.99565
+   ss       0, 11   12     8.1587 8.1192  8.1520  0.484   0.460  0.99742   0.99917
+   ff_hot   3, 10   14     8.1974 8.1740  8.1511  0.565   0.470  0.99798   0.99435
+   ======== ======= ====== ====== ======= ======= ======= ====== ========= ==========
+
+   Every corner holds the sensitivity within 0.57 % from -40 to 125 C and 8.16 mV/mT within
+   0.46 % at 25 C. The model's hot ratio is 0.18 to 0.37 % from the transistors', against the
+   0.1 % that model_tc_error allows, so that row is listed as missed.
+
+The magnet's bow
+   A magnet of -1200 ppm/K multiplies the sensitivity by 1 - 0.0012 (T - 25 C), and a plate
+   current with a linear coefficient a multiplies it by 1 + a (T - 25 C). The product carries
+   -0.0012 a (T - 25 C)^2, about -1.44 % at 125 C with a near 1200 ppm/K, which no linear code
+   removes. Aiming the hot ratio at 0.9974 (attempt 1) needed tc code 64.4, outside the
+   range. The trim now aims at 1 + 6500 k, where k is the bow's coefficient (R_S's tc2 and the
+   magnet's square), which sets equal errors at -40 and 125 C: 0.988 for this magnet (attempt
+   2). The model at tt then gives -1.49 % at -40 C and -1.21 % at 125 C (tcmodel, block runs
+   at the corner), so sens_tc_magnet stays listed.
+
+A0's second input
+   The first current-mode loops shared the stability bench's bias line with the voltage-mode
+   loop, so all three ran on about 3.4 uA and the hot loop gain read 59 dB. Each loop now has
+   its own 10 uA source, and cascodes on the folded mirror outputs took the hot DC loop gain
+   to 70 dB at tt. A 1.1 pF current-mode Miller capacitor settled in 3.0 us at ss_hot, so it
+   is 0.6 pF with its own 6 kOhm zero resistor.
+
+hall_tcset
+   The first PTAT core at L = 2 um read 10 % above VT ln 8 with 0.65 % of curvature from
+   moderate inversion and drain-induced barrier lowering, so the pair is now L = 4 um at
+   W/L = 40 and 0.25 uA. The code's switches first added up to 1.4 codes of step error, so
+   they are 80 um wide and each segment is longer by their 35 Ohm. The core started and then
+   stalled with the time-based kick ending too early, so the kick now compares the two
+   branches and ends within a factor of 1.5 of balance.
+
+Bias deck of the current mode
+   The model's current-mode bias run first stepped the 64 tc codes with an operating point
+   each, from scratch, and took 139 CPU-seconds. It now drives the code pins from one swept
+   level through decoders, so one DC sweep steps through the codes from the solution before,
+   with the same values in 8.6 s.
+
+The averager's mode switches
+   VALID shifted to VDD was first on a net named valid, which ngspice took as the VALID port,
+   so the shifter's pull-up drew 15.5 uA while VALID was high. The wire load on C_F's bottom
+   plate bus moved OUT by 6 uV in voltage mode until it was split between the two halves.

@@ -139,6 +139,47 @@ SIGNOFF OPEN.
 | C1 to C4 | analog | plate contacts in clockwise order |
 | OUT, OUTREF | analog | OUT - OUTREF = 100 VH |
 | VALID | VDDD CMOS | asserted after the first whole frame following reset |
+| IMODE | VDD CMOS, static | 0 for the voltage bias of the specification, 1 for the current bias; taken while RST_N is low |
+| TC0 to TC5 | VDD CMOS, static | temperature coefficient of the plate current in current mode, -250 + 25 x code ppm/K |
+| RS0, RS1 | VDD CMOS, static | sense resistor in current mode, -10, -3.3, +3.3 and +10 % |
+
+## Current-bias mode
+
+With IMODE high the plate is driven at constant current, so its arms' 1/mu and its hall
+term's mu cancel. A0 regulates the tap of the sense resistor R_S (rppd, 733 to 896 Ohm in
+four Kelvin taps below the ground switches' common node) to V_set, about 200 mV, from
+`cells/hall_tcset.spice`. hall_tcset adds to or takes from a current set by the divider tap
+of hall_refbuf a PTAT current from a weak-inversion pair, so that the code changes only the
+slope and not V_set at 25 C, and filters V_set below 1 kHz once VALID has risen. The
+averager switches two of C_F's four units out, for a charge gain of 2. In voltage mode a wide
+NMOS shorts R_S and the averager and A0 work as before. Every locked row is judged in
+voltage mode.
+
+The trim order in current mode (`trim/hall_tctrim.py`) picks the RS code from the
+sensitivity at gain code 16, then the gain code, then runs two TC codes at 25 and 125 C and
+interpolates their ratios S(125 C)/S(25 C) to the aim, then picks the gain code again. The
+bench tcmodel runs it on the model at every corner from block runs at -40, 25 and 125 C, and
+tcspin checks the codes of the model on the whole circuit at 25 and 125 C at tt.
+`make tccorners` runs tcspin at every corner and at all three temperatures.
+
+| figure (run) | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| V_set from its final value at the first sampled phase (tcset, schematic), % | at most 0.1 | 0.014 | 0.227 | 0.159 | 0.009 |
+| ground node in voltage mode (tcset, schematic), mV | at most 10 | 2.47 | 2.72 | 2.72 | 1.92 |
+| VDD less BH at 125 C, top code, lowest R_S (tcset, schematic), V | at least 0.4 | 0.96 | 0.84 | 0.84 | 1.03 |
+| sensitivity spread -40 to 125 C after the trim, bench plate (tcmodel, model), % | at most 1 | 0.274 | | | |
+| the same with a magnet of -1200 ppm/K (tcmodel, model), % | at most 1 | 1.494 | | | |
+| sensitivity at 25 C (make tccorners), mV/mT | 8.0784 to 8.2416 | 8.154 | 8.159 | 8.159 | 8.197 |
+| spread -40 to 125 C on transistors (make tccorners), % | | 0.435 | 0.484 | 0.484 | 0.565 |
+| VA's widest step (make tccorners), V | at most 1.0 | 0.465 | 0.460 | 0.460 | 0.470 |
+| model's hot ratio against the transistors' (make tccorners), % | at most 0.1 | 0.231 | 0.176 | 0.176 | 0.365 |
+
+The tcset figures come from `signoff sim signoff/hall.toml tcset` on the commit 2a23ded,
+the tcmodel figures from `signoff sim` at tt on the same circuits, and the transistor figures
+from the first `make tccorners` run (in-amp extracted, every other block schematic). V_set's
+settling at the ss corners, the magnet's spread and the model's hot ratio miss their limits
+and stand in `signoff/pending` with their reasons. The magnet's spread is out of reach for a
+linear coefficient (see the design notes).
 
 ## Layout of the sources
 

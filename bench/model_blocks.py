@@ -16,26 +16,18 @@ FIELD_MAX_MT = 15
 CURVE_SPAN = 9e-3
 CURVE_STEP = 0.25e-3
 
-# va - ref of the averager runs, before demodulation: the field part and the plate
-# offset part, which the four phases carry with the signs (-, +, +, -)
 PLATE_SENSITIVITY = 40.8e-6
 
+# va - ref of the averager runs, before demodulation: the field part and the plate
+# offset part, which the four phases carry with the signs (-, +, +, -)
 AVERAGER_SIGNAL = 0.1
 AVERAGER_OFFSET = 0.5
 
 # the field steps from -10 to +10 mT, which cancels the plate offset, and each phase's
 # hall voltage is referred to the nominal one for the bias across its driven contacts.
-# the matrix's loading of the sense pair makes that factor 1.0025, not 1
-BIAS_DECK = f"""\
-vdd vdd 0 dc {{vdd}}
-vref vref 0 dc 2.0
-vb b 0 dc 0
-.include "{ROOT / 'bench' / 'blocks' / 'phase_matrices.inc'}"
-
-.options method=gear reltol=1e-4
-
-.control
-dc vb -10 10 20
+# the matrix's loading of the sense pair makes that factor 1.0025, not 1. the lines
+# read the four phase sets p0 to p3 of a dc sweep of vb over -10 and +10 mT
+PLATE_LINES = f"""\
 let bias0 = mean(v(p0c1) - v(p0c3))
 let bias1 = mean(v(p1c2) - v(p1c4))
 let bias2 = mean(v(p2c3) - v(p2c1))
@@ -50,7 +42,19 @@ let hall_factor0 = (step0[1] - step0[0]) / (nominal * bias0)
 let hall_factor1 = (step1[1] - step1[0]) / (nominal * bias1)
 let hall_factor2 = -(step2[1] - step2[0]) / (nominal * bias2)
 let hall_factor3 = -(step3[1] - step3[0]) / (nominal * bias3)
-echo "bias0 = $&bias0"
+"""
+
+BIAS_DECK = f"""\
+vdd vdd 0 dc {{vdd}}
+vref vref 0 dc 2.0
+vb b 0 dc 0
+.include "{ROOT / 'bench' / 'blocks' / 'phase_matrices.inc'}"
+
+.options method=gear reltol=1e-4
+
+.control
+dc vb -10 10 20
+{PLATE_LINES}echo "bias0 = $&bias0"
 echo "bias1 = $&bias1"
 echo "bias2 = $&bias2"
 echo "bias3 = $&bias3"

@@ -1,11 +1,10 @@
-"""Block runs of the current-bias mode at one temperature, and the real-number model run on their parameters."""
+"""Block runs of the current-bias mode at one temperature, and the model's parameter file from them."""
 from pathlib import Path
 
 import frontend_run
 import model_blocks
 from frontend_run import RunError
 
-ROOT = model_blocks.ROOT
 TC_CODES = range(64)
 RS_CODES = range(4)
 TC_NOMINAL = 10
@@ -50,7 +49,6 @@ def bias_deck(temp):
     """V_set at every tc code, the sense resistor at every rs code, and the plate and A0 in
     each phase at the nominal codes, at temp."""
     matrices = "\n".join(matrix_lines(phase) for phase in range(4))
-    nominal = 20 * model_blocks.PLATE_SENSITIVITY
     return f"""\
 .options method=gear reltol=1e-4
 .param supply={{vdd}}
@@ -90,26 +88,12 @@ set rs_plot = $curplot
 * plate and a0 in each phase, field from -10 to +10 mT at the nominal codes
 alter vrscode dc = {RS_NOMINAL}
 dc vb -{FIELD_MT} {FIELD_MT} {2 * FIELD_MT}
-let nominal = {nominal:g}
-let plate_current = mean(abs(i(vpl0)))
+{model_blocks.PLATE_LINES}let plate_current = mean(abs(i(vpl0)))
 let a0_loop = mean(v(bls0)) / mean(v(vset))
-let bias0 = mean(v(p0c1) - v(p0c3))
-let bias1 = mean(v(p1c2) - v(p1c4))
-let bias2 = mean(v(p2c3) - v(p2c1))
-let bias3 = mean(v(p3c4) - v(p3c2))
 let plate_r0 = bias0 / mean(abs(i(vpl0)))
 let plate_r1 = bias1 / mean(abs(i(vpl1)))
 let plate_r2 = bias2 / mean(abs(i(vpl2)))
 let plate_r3 = bias3 / mean(abs(i(vpl3)))
-let step0 = v(inp0) - v(inn0)
-let step1 = v(inp1) - v(inn1)
-let step2 = v(inp2) - v(inn2)
-let step3 = v(inp3) - v(inn3)
-let hall_factor0 = (step0[1] - step0[0]) / (nominal * bias0)
-let hall_factor1 = (step1[1] - step1[0]) / (nominal * bias1)
-let hall_factor2 = -(step2[1] - step2[0]) / (nominal * bias2)
-let hall_factor3 = -(step3[1] - step3[0]) / (nominal * bias3)
-let sense_cm = mean(v(inp0) + v(inn0) + v(inp1) + v(inn1) + v(inp2) + v(inn2) + v(inp3) + v(inn3)) / 8
 let bh_level0 = mean(v(bh0))
 let bh_level1 = mean(v(bh1))
 let bh_level2 = mean(v(bh2))

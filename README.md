@@ -353,3 +353,10 @@ linearity, the model bench without its whole-circuit frame. The CPU time of the 
 moves by about 10 % with the machine's load (spin at tt took 347 s on 9fa823b and 343 s on
 40cf34e, seed 5 took 320 and 292 s).
 Spin is over the plan's 3 CPU-minutes, and `signoff/pending` lists it.
+
+With the current-bias mode, CI on a clean clone of 90ebfaf took 43.2 minutes and 297.5
+CPU-minutes, over both the 30 minutes and the 200 CPU-minutes that CI is held to. The
+whole-circuit runs took 1.5 to 1.8 times their CPU time of 40cf34e (drift 500 to 586 s a
+run) beside the new benches' side-by-side threads, and the mode added tcspin (764 s),
+tcmodel (120 to 125 s a corner), tcset and powerup in both modes. `signoff/pending` lists it
+as ci_cost.

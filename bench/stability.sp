@@ -6,10 +6,12 @@ stability: loop gain of every amplifier with a tian probe
 .include ../cells/hall_refbuf.spice
 .include ../cells/hall_inamp_opamp.spice
 .include ../cells/hall_avg.spice
+.include ../cells/hall_tcset.spice
 .include stability/bias.inc
 .include stability/a0.inc
 .include stability/inamp.inc
 .include stability/avg.inc
+.include stability/tcset.inc
 
 .param tian_v=1 tian_i=0
 vdd vdd 0 {vdd}
@@ -40,13 +42,21 @@ echo "enables_off_rail = $&off_rail"
 * kept as a variable, since the vector stays in the operating point's plot
 set off_rail_count = $&off_rail
 
+* hall_tcset's amplifier must hold f on vq, which it can't with its core in the zero state
+let tcset_offset_mv = abs(v(tx_tcset) - v(tcset_vq)) * 1e3
+echo "tcset_offset_mv = $&tcset_offset_mv"
+set tcset_held = 1
+if tcset_offset_mv gt 5
+  set tcset_held = 0
+end
+
 ac dec 20 10 1g
 alterparam tian_v = 0
 alterparam tian_i = 1
 reset
 ac dec 20 10 1g
 let pm_min = 360
-foreach loop a0 a0open a0cm a0cmhot a6 a6sink a1 a2 a3 a4rst a4xfer a4hold a5 a4rst2 a4xfer2 a4hold2
+foreach loop a0 a0open a0cm a0cmhot a6 a6sink a1 a2 a3 a4rst a4xfer a4hold a5 a4rst2 a4xfer2 a4hold2 tcset
   let tv = -ac1.v(tx_$loop)/ac1.v(ty_$loop)
   let ti = -ac2.i(vtian_$loop)/(ac2.i(vtian_$loop)+1)
   let t = (tv*ti-1)/(tv+ti+2)
@@ -66,7 +76,9 @@ foreach loop a0 a0open a0cm a0cmhot a6 a6sink a1 a2 a3 a4rst a4xfer a4hold a5 a4
   end
 end
 if $off_rail_count eq 0
-  echo "pm_min_deg = $&pm_min"
+  if $tcset_held eq 1
+    echo "pm_min_deg = $&pm_min"
+  end
 end
 .endc
 .end

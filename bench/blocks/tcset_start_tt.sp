@@ -42,12 +42,12 @@ cload vset 0 0.2p
 .ic v(xtc.n1)=0 v(xtc.p)=0 v(xtc.c)=0 v(vset)=0
 
 .control
-save v(vset) v(xtc.np) v(vdd) i(vidd)
+save v(vset) v(xtc.xcore.np) v(vdd) i(vidd)
 
 * live operating point at full supply, vld high
 op
 let vset_final = v(vset)
-let np_final = v(xtc.np)
+let np_final = v(xtc.xcore.np)
 let idd_ua = i(vidd)*1e6
 echo "idd_ua = $&idd_ua"
 
@@ -60,7 +60,7 @@ meas tran vset_error_30us_pct find vset_error at=30u
 let late = vset_error*run
 let vld_step_pct = vecmax(late)
 echo "vld_step_pct = $&vld_step_pct"
-let err = abs(v(xtc.np) - op1.np_final)/op1.np_final - 0.01
+let err = abs(v(xtc.xcore.np) - op1.np_final)/op1.np_final - 0.01
 let tout = time*(err gt 0)
 let t_core = vecmax(tout) - 2u
 if t_core lt 0
@@ -78,7 +78,7 @@ alterparam tramp=10u
 alterparam tvalid=1
 reset
 tran 20n 110u uic
-let err = abs(v(xtc.np) - op1.np_final)/op1.np_final - 0.01
+let err = abs(v(xtc.xcore.np) - op1.np_final)/op1.np_final - 0.01
 let tout = time*(err gt 0)
 let t_fast = vecmax(tout) - 10u
 if t_fast lt 0
@@ -94,7 +94,7 @@ echo "t_start_fast_us = $&t_start_fast_us"
 alterparam tramp=1m
 reset
 tran 1u 1.1m uic
-let err = abs(v(xtc.np) - op1.np_final)/op1.np_final - 0.01
+let err = abs(v(xtc.xcore.np) - op1.np_final)/op1.np_final - 0.01
 let tout = time*(err gt 0)
 let t_slow = vecmax(tout) - 1m
 if t_slow lt 0

@@ -44,10 +44,11 @@ cvset vset 0 50f
 xwrst rst_n 0 cparasitic c=500f
 xwvalid valid 0 cparasitic c=50f
 
-* 1 aF on every node, a thousandth of any drawn net. in current mode the matrix first
-* closes with every plate contact floating and bls held at vdd, and without it newton
-* stopped there at tt (trouble reported at rst_n)
-.options method=gear reltol=1e-4 cshunt=1e-18
+* 0.1 aF on every node gives the floating ones a capacitance. in current mode the matrix
+* first closes with every plate contact floating and bls held at vdd, and newton stopped
+* there at tt with none (trouble reported at rst_n). the stop, at the flip of the driver's
+* vddd latch, moves with small changes: 1 aF and 10 aF each stopped one mode at tt
+.options method=gear reltol=1e-4 cshunt=1e-19
 .control
 save i(vsense) v(bh) v(bhs) v(ebh1) v(ebl1) v(ebl3) v(im) v(bls)
 tran 20n 60u uic

@@ -42,8 +42,10 @@ xmb o1 FB tail VDD sg13_hv_pmos w=2u l=4u ng=1
 xmt tail P VDD VDD sg13_hv_pmos w=4u l=8u ng=2 ; two units, 0.5 uA tail
 xmc oa oa VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 xme o1 oa VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-xmx C o1 VSS VSS sg13_hv_nmos w=5u l=4u ng=1 ; 2.5 load units, no systematic offset
-xmd C C VDD VDD sg13_hv_pmos w=4u l=8u ng=1 ; 0.6 uA
+xmx C o1 VSS VSS sg13_hv_nmos w=40u l=4u ng=4 ; 20 load units, no systematic offset
+* xmd has four times xmo's w/l at a quarter of its length, so the pole that xmo's and
+* xmq's long gates set at c lies near 8 MHz, ten times the crossover
+xmd C C VDD VDD sg13_hv_pmos w=8u l=2u ng=2 ; 5.3 uA
 xmo F C VDD VDD sg13_hv_pmos w=8u l=8u ng=2 ; 1.19 uA into xrb
 xrb F VSS VSS rppd w=0.5u l=50.701u b=15 ; 422 kOhm, nulls the code's move at 25 C
 xcc o1 VSS cap_cmim w=40.8u l=40.8u ; dominant pole

@@ -508,6 +508,37 @@ hall_tcset
    stalled with the time-based kick ending too early, so the kick now compares the two
    branches and ends within a factor of 1.5 of balance.
 
+hall_tcset's amplifier margin
+   The amplifier that holds xrb at VQ had no loop in the stability bench until the bench
+   broke it between F and FB. It then kept 36.0 degrees at tt, 41.2 at ss_hot and 35.4 at
+   ff_hot (signoff sim stability, schematic), and a 5 mV step on VQ through 75 kOhm
+   overshot by 34.5 % at tt. Its second pole lay at the diode node c. xmd carried 0.6 uA
+   at W/L = 0.5, about 4 uS, into its own, xmo's and xmq's 8 um gates, so the pole sat
+   at 0.67 to 0.94 MHz beside a crossover of 0.53 to 0.75 MHz. The loop sets xmo's current
+   to VQ over xrb, so xmd's size sets only its own gm. A diode of W/L = 2 gave 62.0 to 66.5
+   degrees. xmd is now W/L = 4 at L = 2 um with 5.3 uA, and xmx is 20 load units. The pole
+   lies at 6.0 to 8.6 MHz, and the loop keeps 69.2 to 72.8 degrees with 16.0 to 17.7 dB of
+   gain margin. The step overshoots by 0.17 % at tt. The block draws 14.6 uA at tt instead of
+   9.9 uA. V_set at 25 C moved by 12 uV and the law by under 0.1 ppm/K a code (tcset at
+   every corner), and vset_error_pct went from 0.227 to 0.224 % at ss_cold.
+
+Stability bench without an operating point at ss_cold
+   With the first amplifier in the deck, dynamic and true gmin stepping and source stepping
+   all failed at ss_cold, so the run gave no value. The tcset loop converged alone and beside
+   any other group of loops except the averager's, whose summing and hold nodes hang on the
+   1 TOhm shunt. Node sets, more iterations and other stepping counts did not help. With the
+   shunt at 100 GOhm the deck converged and gave 38.1 degrees. With the wider diode it
+   converges at 1 TOhm at every corner, so the shunt is unchanged.
+
+Power-up stop at the VDDD latch
+   After the diode change the powerup run at tt stopped at 30.42 us in voltage mode, with
+   trouble reported at rst_n. At that instant VDDD is at 0.65 V and the driver's latch that
+   detects it (xvp1, xvp2) flips. With 10 aF on every node instead of 1 aF the voltage-mode
+   run went through and the current-mode run stopped at the same instant. With 0.1 aF both
+   modes go through at every corner, and A0's peak is 0.5619 and 0.2730 mA at tt against
+   0.5623 and 0.2730 mA before. A 5 ns step limit also went through but took 7.5 minutes a
+   run. The deck now carries 0.1 aF.
+
 Bias deck of the current mode
    The model's current-mode bias run first stepped the 64 tc codes with an operating point
    each, from scratch, and took 139 CPU-seconds. It now drives the code pins from one swept

@@ -417,7 +417,8 @@ Review of the current-bias mode
 
 The current-bias mode went through five rounds of review of its plan against the
 specification and the architecture as built, each reviewer reporting only faults shown with
-a failing case. T1 to T20 are the findings, with the fix that the built design carries.
+a failing case. T1 to T20 are the findings, and T21 was found later on the built circuit.
+Each has the fix that the built design carries.
 Every locked row stays judged in voltage mode.
 
 .. list-table::
@@ -540,3 +541,9 @@ Every locked row stays judged in voltage mode.
      - misses sens_25c
      - Filter bypassed until VALID, V_set from VREF's one divider.
      - tcset vset_error_pct
+   * - T21
+     - hall_tcset's amplifier kept 35 to 41 degrees, its diode node's pole at 0.87 MHz beside
+       a 0.72 MHz crossover, and was in no stability loop.
+     - misses phase_margin
+     - A shorter diode at 5.3 uA moves it near 8 MHz.
+     - stability pm_tcset

@@ -198,6 +198,57 @@ the six crossings, in ``build/runs/cross_stability``, ``cross_avg_block`` and
 
 Every enable sat on a rail in the held state (``enables_off_rail`` is 0 at each corner).
 
+The bench has since gained the current-mode loops of A0, A4's loops with two units of C_F
+and the loop of hall_tcset's amplifier. A rerun on commit 668ffc4 (``signoff sim
+bench/crossings.toml stability`` at the six crossings, schematic) gives the table below.
+Every enable sat on a rail, and hall_tcset's amplifier held its output within 0.23 mV of VQ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pm_min_deg
+     - Lowest loop
+     - hall_tcset's amplifier
+     - Limit
+     - Result
+   * - ff_low_hot
+     - 65.0
+     - A4 in reset, two units of C_F
+     - 69.9
+     - at least 60 deg
+     - met
+   * - ff_high_cold
+     - 61.8
+     - A0 in current mode
+     - 66.6
+     - at least 60 deg
+     - met
+   * - ss_bcs_cold
+     - 62.7
+     - A0 in current mode
+     - 68.3
+     - at least 60 deg
+     - met
+   * - ss_bcs_hot
+     - 64.2
+     - A4 in reset, two units of C_F
+     - 71.4
+     - at least 60 deg
+     - met
+   * - ff_wcs_cold
+     - 61.8
+     - A0 in current mode
+     - 68.0
+     - at least 60 deg
+     - met
+   * - ff_wcs_hot
+     - 68.2
+     - A4 in reset, two units of C_F
+     - 71.4
+     - at least 60 deg
+     - met
+
 powerup
 ~~~~~~~
 

@@ -170,7 +170,11 @@ temperature and its Hall coefficient held, so the figures judge the electronic c
 
 Every figure comes from CI on a clean clone of commit 9fa823b (``signoff run
 signoff/hall.toml``), with hall_inamp extracted from its layout and every other block from
-its schematic. The model's block runs also simulate the extracted in-amp.
+its schematic. The model's block runs also simulate the extracted in-amp. The phase margin
+comes from ``signoff sim signoff/hall.toml stability`` at each corner on commit 668ffc4
+(schematic). It is the least over every feedback amplifier of the front end, among them A0
+in current mode, the least at tt and ss_cold, and hall_tcset's amplifier, which keeps 69.2 to
+72.8 degrees.
 
 .. list-table::
    :header-rows: 1
@@ -255,10 +259,10 @@ its schematic. The model's block runs also simulate the extracted in-amp.
      - model
    * - Least phase margin, deg
      - at least 60
-     - 71.9
-     - 72.9
-     - 73.6
-     - 70.2
+     - 65.6
+     - 62.7
+     - 66.4
+     - 65.8
      - stability, transistors
    * - Start-up of the bias reference, us
      - at most 20

@@ -26,7 +26,11 @@ empty HOME), whose `signoff run signoff/hall.toml` ended SIGNOFF PASS, every row
 three planted faults caught. Every whole-circuit row and the model's block runs simulate
 hall_inamp extracted from its layout and every other block from its schematic, the
 transistor-level netlists of `cells/` with estimated wire loads. The whole-circuit benches
-run the sequencer as its RTL (see below).
+run the sequencer as its RTL (see below). The phase-margin row is the exception. It comes
+from `signoff sim signoff/hall.toml stability` at each corner on commit 668ffc4 (schematic),
+whose deck holds every feedback amplifier of the front end, hall_tcset's among them. The
+least loop is A0 in current mode at tt and ss_cold and A4 in reset with two units of C_F at
+ss_hot and ff_hot.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -40,7 +44,7 @@ run the sequencer as its RTL (see below).
 | trimmed sensitivity at plate_gain 0.95, 1.0, 1.05 (trim), mV/mT | 8.0784 to 8.2416 | 8.197, 8.167, 8.178 (codes 23, 12, 3) | | | |
 | nonlinearity over +-15 mT, worst code (model), % FS | at most 0.2 | 0.00002 | 0.00002 | 0.00011 | 0.00005 |
 | model against transistors (model), % | within 2 | 0.15 | 0.09 | 0.23 | 0.20 |
-| least phase margin (stability), deg | at least 60 | 71.9 | 72.9 | 73.6 | 70.2 |
+| least phase margin (stability), deg | at least 60 | 65.6 | 62.7 | 66.4 | 65.8 |
 | start-up of the reference (startup), us | at most 20 | 0 | 0 | 0 | 0 |
 | sequencer bench failures, unknown outputs after reset (seq) | 0, 0 | 0, 0 | | | |
 | sequencer slack at the slow and the fast corner (flow), ns | at least 0 | 0.381, 0.130 | | | |
@@ -164,9 +168,10 @@ tcspin checks the codes of the model on the whole circuit at 25 and 125 C at tt.
 
 | figure (run) | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| V_set from its final value at the first sampled phase (tcset, schematic), % | at most 0.1 | 0.014 | 0.227 | 0.159 | 0.009 |
+| V_set from its final value at the first sampled phase (tcset, schematic), % | at most 0.1 | 0.014 | 0.224 | 0.159 | 0.009 |
 | ground node in voltage mode (tcset, schematic), mV | at most 10 | 2.47 | 2.72 | 2.72 | 1.92 |
 | VDD less BH at 125 C, top code, lowest R_S (tcset, schematic), V | at least 0.4 | 0.96 | 0.84 | 0.84 | 1.03 |
+| phase margin of hall_tcset's amplifier (stability, schematic), deg | at least 60 | 69.2 | 69.6 | 72.8 | 69.9 |
 | sensitivity spread -40 to 125 C after the trim, bench plate (tcmodel, model), % | at most 1 | 0.274 | | | |
 | the same with a magnet of -1200 ppm/K (tcmodel, model), % | at most 1 | 1.494 | | | |
 | sensitivity at 25 C (make tccorners), mV/mT | 8.0784 to 8.2416 | 8.154 | 8.159 | 8.159 | 8.197 |
@@ -174,8 +179,8 @@ tcspin checks the codes of the model on the whole circuit at 25 and 125 C at tt.
 | VA's widest step (make tccorners), V | at most 1.0 | 0.465 | 0.460 | 0.460 | 0.470 |
 | model's hot ratio against the transistors' (make tccorners), % | at most 0.1 | 0.231 | 0.176 | 0.176 | 0.365 |
 
-The tcset figures come from `signoff sim signoff/hall.toml tcset` on the commit 2a23ded,
-the tcmodel figures from `signoff sim` at tt on the same circuits, and the transistor figures
+The tcset and stability figures come from `signoff sim signoff/hall.toml` on commit 668ffc4,
+the tcmodel figures from `signoff sim` at tt on commit 2a23ded, and the transistor figures
 from the first `make tccorners` run (in-amp extracted, every other block schematic). V_set's
 settling at the ss corners, the magnet's spread and the model's hot ratio miss their limits
 and stand in `signoff/pending` with their reasons. The magnet's spread is out of reach for a

@@ -10,6 +10,6 @@ vtian_tcset tx_tcset ty_tcset dc 0 ac {tian_v}
 itian_tcset 0 ty_tcset dc 0 ac {tian_i}
 xtcset_out vdd 0 tcset_c tcset_n1 tcset_p tcset_vset 0 0 0 0 0 0 vdd hall_tcset_out
 
-* wiring as in the front end, and a0's input on vset
+* wiring as in the front end
 xtcset_wvq tcset_vq 0 cparasitic c=30f
 xtcset_wvset tcset_vset 0 cparasitic c=50f

@@ -44,7 +44,7 @@ xmc oa oa VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 xme o1 oa VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 xmx C o1 VSS VSS sg13_hv_nmos w=40u l=4u ng=4 ; 20 load units, no systematic offset
 * xmd has four times xmo's w/l at a quarter of its length, so the pole that xmo's and
-* xmq's long gates set at c lies near 8 MHz, ten times the crossover
+* xmq's long gates set at c lies near 8 MHz, about nine times the crossover
 xmd C C VDD VDD sg13_hv_pmos w=8u l=2u ng=2 ; 5.3 uA
 xmo F C VDD VDD sg13_hv_pmos w=8u l=8u ng=2 ; 1.19 uA into xrb
 xrb F VSS VSS rppd w=0.5u l=50.701u b=15 ; 422 kOhm, nulls the code's move at 25 C

@@ -174,7 +174,7 @@ its schematic. The model's block runs also simulate the extracted in-amp. The ph
 comes from ``signoff sim signoff/hall.toml stability`` at each corner on commit 668ffc4
 (schematic). It is the least over every feedback amplifier of the front end, among them A0
 in current mode, the least at tt and ss_cold, and hall_tcset's amplifier, which keeps 69.2 to
-72.8 degrees.
+72.8 degrees. CI on a clean clone of 6bd5a67 gave the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -30,7 +30,7 @@ run the sequencer as its RTL (see below). The phase-margin row is the exception.
 from `signoff sim signoff/hall.toml stability` at each corner on commit 668ffc4 (schematic),
 whose deck holds every feedback amplifier of the front end, hall_tcset's among them. The
 least loop is A0 in current mode at tt and ss_cold and A4 in reset with two units of C_F at
-ss_hot and ff_hot.
+ss_hot and ff_hot. CI on a clean clone of 6bd5a67 gave the same figures.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -365,3 +365,9 @@ whole-circuit runs took 1.5 to 1.8 times their CPU time of 40cf34e (drift 500 to
 run) beside the new benches' side-by-side threads, and the mode added tcspin (764 s),
 tcmodel (120 to 125 s a corner), tcset and powerup in both modes. `signoff/pending` lists it
 as ci_cost.
+
+CI on a clean clone of 6bd5a67, with hall_tcset's loop in the stability bench, took 79.6
+minutes and 498.9 CPU-minutes. On the same machine spin at tt, run beside one other spin,
+took 685 CPU-seconds with the earlier hall_tcset and 712 with the wider diode, twice the 333
+to 343 above. Four whole-circuit runs were repeated after a stop on their time step,
+spin at seed 6 and trim at plate_gain 1.0 (twice) at 2.26 us and tcspin at 125 C at 75.3 us.

@@ -513,8 +513,8 @@ hall_tcset's amplifier margin
    broke it between F and FB. It then kept 36.0 degrees at tt, 41.2 at ss_hot and 35.4 at
    ff_hot (signoff sim stability, schematic), and a 5 mV step on VQ through 75 kOhm
    overshot by 34.5 % at tt. Its second pole lay at the diode node c. xmd carried 0.6 uA
-   at W/L = 0.5, about 4 uS, into its own, xmo's and xmq's 8 um gates, so the pole sat
-   at 0.67 to 0.94 MHz beside a crossover of 0.53 to 0.75 MHz. The loop sets xmo's current
+   at W/L = 0.5 into its own, xmo's and xmq's 8 um gates, so the pole sat at 0.67 to
+   0.94 MHz beside a crossover of 0.53 to 0.75 MHz. The loop sets xmo's current
    to VQ over xrb, so xmd's size sets only its own gm. A diode of W/L = 2 gave 62.0 to 66.5
    degrees. xmd is now W/L = 4 at L = 2 um with 5.3 uA, and xmx is 20 load units. The pole
    lies at 6.0 to 8.6 MHz, and the loop keeps 69.2 to 72.8 degrees with 16.0 to 17.7 dB of
